@@ -1,0 +1,116 @@
+* maysram16 column
+
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ DWL DWLE PRE_B RISO_B WEN D Q VDD VSS
+
+* bitcells
+XC0 WL0 BL BLB VDD VSS bitcell
+XC1 WL1 BL BLB VDD VSS bitcell
+XC2 WL2 BL BLB VDD VSS bitcell
+XC3 WL3 BL BLB VDD VSS bitcell
+XC4 WL4 BL BLB VDD VSS bitcell
+XC5 WL5 BL BLB VDD VSS bitcell
+XC6 WL6 BL BLB VDD VSS bitcell
+XC7 WL7 BL BLB VDD VSS bitcell
+XC8 WL8 BL BLB VDD VSS bitcell
+XC9 WL9 BL BLB VDD VSS bitcell
+XC10 WL10 BL BLB VDD VSS bitcell
+XC11 WL11 BL BLB VDD VSS bitcell
+XC12 WL12 BL BLB VDD VSS bitcell
+XC13 WL13 BL BLB VDD VSS bitcell
+XC14 WL14 BL BLB VDD VSS bitcell
+XC15 WL15 BL BLB VDD VSS bitcell
+
+* estimated wire loads
+* metal-1 bitlines of about 50 um, metal-2 row lines of about 4 um a column
+CBL BL VSS 6f
+CBLB BLB VSS 6f
+CWL0 WL0 VSS 0.5f
+CWL1 WL1 VSS 0.5f
+CWL2 WL2 VSS 0.5f
+CWL3 WL3 VSS 0.5f
+CWL4 WL4 VSS 0.5f
+CWL5 WL5 VSS 0.5f
+CWL6 WL6 VSS 0.5f
+CWL7 WL7 VSS 0.5f
+CWL8 WL8 VSS 0.5f
+CWL9 WL9 VSS 0.5f
+CWL10 WL10 VSS 0.5f
+CWL11 WL11 VSS 0.5f
+CWL12 WL12 VSS 0.5f
+CWL13 WL13 VSS 0.5f
+CWL14 WL14 VSS 0.5f
+CWL15 WL15 VSS 0.5f
+CDWL DWL VSS 0.5f
+CPRE PRE_B VSS 0.5f
+CSAEN SAEN VSS 2f
+
+* bitline precharge and equaliser
+XPRL BL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRR BLB PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPEQ BL PRE_B BLB VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* SAEN chain
+* two stages: the cell drives well over 100 uA, so the split builds within a few tens of ps
+* the first stage's gate is the dummy row's load, equal to the two pass gates a real row sees
+XSCN1 SC1 DWLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSCP1 SC1 DWLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSCN2 SAEN SC1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSCP2 SAEN SC1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* isolation gate, ISO_B = RISO_B or SAEN
+XIGN1 ISO RISO_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIGN2 ISO SAEN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIGP1 IGM RISO_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIGP2 ISO SAEN IGM VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XIGIN ISO_B ISO VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIGIP ISO_B ISO VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* tail delay
+* a weak first stage keeps the tail off until ISO_B has cut the bitlines away
+XTDN1 TD1 SAEN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTDP1 TD1 SAEN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTDN2 SAET TD1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTDP2 SAET TD1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* sense amplifier
+XSA BL BLB ISO_B SAET PRE_B SAO SAOB VDD VSS senseamp
+
+* output latch set and reset
+* skewed low so that the dip of the losing node during regeneration never sets both
+XORN SET SAOB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XORP SET SAOB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOSN RST SAO VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XOSP RST SAO VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* NOR latch, QL = nor(RST, QLB), QLB = nor(SET, QL)
+XL1N1 QL RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL1N2 QL QLB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL1P1 L1M RST VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XL1P2 QL QLB L1M VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XL2N1 QLB SET VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL2N2 QLB QL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL2P1 L2M SET VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XL2P2 QLB QL L2M VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* Q buffer
+* drives a flip-flop D pin and 5 fF of wire with a clean edge
+XQ1N QBUF QL VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XQ1P QBUF QL VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XQ2N Q QBUF VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XQ2P Q QBUF VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+
+* write driver
+XWD1N DN D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWD1P DN D VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWD2N WBL DN VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XWD2P WBL DN VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XWD3N WBLB WBL VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XWD3P WBLB WBL VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* write pass gates
+* NMOS passes the low side well; the high side stays at its precharged VDD
+XWPL BL WEN WBL VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWPR BLB WEN WBLB VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends column

@@ -1,0 +1,169 @@
+Design review
+=============
+
+The plan of maysram16 was broken against its requirements twice before the
+circuits were drawn up, each time by a reviewer who had only the requirements
+and the plan. The first review found R1 to R10 and the plan was fixed before
+any design work. A second reading of the plan raised two cases (I1, I2). Its
+fix for I2 changed the controller, so the changed plan was reviewed again by
+one reviewer who worked concrete cases through it (C1 to C6). Every row below
+names the bench, run or test that now covers it, or says why none does yet.
+
+Severities: *function* breaks a write or read; *binding* breaks a binding row;
+*check* weakens a check; *minor* costs margin only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Read of word k after word k-1 at ss_cold and fs_cold. The address
+       and WLEN left flip-flops on the same edge and the dummy row skipped the
+       predecoder, so SAEN could fire before the selected row rose while the
+       previous row pulsed. About half the bits read wrong.
+     - function
+     - Address, WE and D latches that close at the cycle's edge, so the
+       predecode settles during precharge. The dummy row copies one row's
+       NAND3 and driver, fired by RDEN from a flip-flop like WLEN's.
+     - macro bench (all 16 words in order, a wordline check every cycle);
+       access bench (words 15 and 0 back to back)
+   * - R2
+     - Reset parked the controller in P0 with the wordline on, left 23
+       outputs unknown, and started the first cycle four edges late.
+     - function
+     - RST_N clears every flip-flop into P3 (encoded 00), with every enable
+       off. The first rising edge after release starts P0.
+     - macro, access and power benches start their first cycle on the first
+       edge after release; the Icarus reset test is not built yet (pending)
+   * - R3
+     - Write after read. The write gates opened before the sense amplifier
+       was isolated, and a written-low bitline pulled a floating SA node
+       down, so Q took the written data.
+     - function
+     - The sense amplifier has its own precharge and equaliser on PRE_B.
+       RISO_B is low only in P0 of reads, and every phase output comes from
+       a flip-flop.
+     - power bench (``errors`` counts wrong read data and any change of Q
+       during a write cycle; project row ``power_errors``)
+   * - R4
+     - Until the isolation closes, the cell discharges the SA node as well
+       as the bitline. A chain sized on the bitline alone gave too little
+       split and a model split 44 to 72% high.
+     - binding
+     - C_eff (bitline, isolation, SA node and latch input) is measured by a
+       column block run, and ``make size`` uses it.
+     - ``make size`` (column_block deck at five corners); split row; the
+       model is not built yet (pending)
+   * - R5
+     - SA offset with 1 um2 pairs came to 8 to 12 mV, because the kit's
+       NMOS mismatch carries a geometry factor the plan left out.
+     - binding
+     - Pairs of 2 um2, NMOS L 0.5 um; sizing uses the kit's full expression.
+     - sa_offset_sigma row (50 samples); ``make tables`` prints sigma(Vt) of
+       every size used
+   * - R6
+     - The plan took sf cold and fs hot, so the weakest write and the lowest
+       split (fs cold) were at no corner.
+     - binding
+     - Corners sf_hot and fs_cold.
+     - function, split and SNM rows at the five locked corners
+   * - R7
+     - The access budget gave 0.5 ns to CLK4 to WLEN, which a kit flip-flop
+       alone exceeds at ss_cold.
+     - check
+     - Predecode moved into precharge, a clock buffer, VDD line drivers, and
+       a budget taken from the kit's Liberty.
+     - read_access and read_access_fast rows; the access bench prints each
+       stage's time
+   * - R8
+     - Controller outputs on VDDC drove the macro's loads, so about 40 uW
+       never showed on VDD.
+     - binding
+     - VDD line drivers in the decoder block take every controller output,
+       D included, to its loads.
+     - power row; the power bench also prints ``vddc_power_uw``
+   * - R9
+     - The macro deck holds about 3,900 transistors, and a circuit fault
+       judged on the function rows would rerun five macro runs.
+     - check
+     - ``minutes = 40`` on the macro bench; planted faults aim at short
+       benches.
+     - run times recorded in the README; faults are not built yet (pending)
+   * - R10
+     - A weak PRE_B driver leaves the equaliser on at the far column when
+       the rows rise, so SAEN can fire on shorted bitlines.
+     - binding
+     - A strong PRE_B line driver, and two extra stages in the WLEN and RDEN
+       line drivers so the rows wait for it.
+     - access bench prints ``pre_to_wl_ns``, from PRE_B at 90% to the
+       selected row at 10%
+   * - I1
+     - The checkerboard passes with a decoder that ignores A[3:2]. Four rows
+       rise together, every write lands in all four and every read returns
+       the expected word.
+     - check
+     - The macro bench counts an error in every cycle where the addressed
+       row stays below VDD/2 or the sum of the other rows rises above it,
+       and starts every cell at the inverse of its first written value.
+     - macro bench, ``errors``
+   * - I2
+     - Latches open for all of P3 close a flip-flop delay after the edge, so
+       a host register launching on the same edge writes the next word.
+     - function
+     - The latches close on the buffered clock itself (see C1 and C2 for the
+       form that was kept).
+     - macro bench, inputs from host flip-flops on the CLK4 pin
+   * - C1
+     - The clock-gated latch still closes 0.6 to 0.8 ns after the pin at
+       ss_cold, later than a host flip-flop's clock-to-Q.
+     - function
+     - A kit delay cell (clkdlybuf4s50_1) in front of each latch D. The kit's
+       dlygate4sd3_1 stops ngspice in the ss models (a negative Pclm), so it
+       was not used.
+     - macro bench with host flip-flops launching new values on the cycle's
+       own edge, at every corner
+   * - C2
+     - Opening the latches only while CLK4 is low in P3 leaves 2.5 ns, and
+       the WE path misses the phase flip-flops' setup at ss_cold.
+     - binding
+     - The latches open when P3 starts and close on the clock edge that
+       ends it: open = NOT pre_b_q AND NOT (clk AND h), with h a
+       falling-edge flip-flop of NOT pre_b_q.
+     - macro and access benches at ss_cold; controller flow slack is not
+       built yet (pending)
+   * - C3
+     - RST_N released one setup time before the first edge leaves too little
+       time for the reset net and the WE path, so the first cycle can run as
+       a read.
+     - function
+     - RST_N is released while CLK4 is high, one CLK4 period before the
+       first cycle's edge (a datasheet rule).
+     - macro, access and power benches release RST_N in that window
+   * - C4
+     - Driving the complement of every input outside its window doubles the
+       input switching in the power bench, about 26 to 100 uW that a host
+       never spends.
+     - check
+     - The power bench launches each input once a cycle from host
+       flip-flops. The complement windows stay in the macro and access
+       benches.
+     - power bench
+   * - C5
+     - DWL carried the dummy load and the 16 chain inputs, so the dummy row
+       rose later than a real row. The 50 ohm DWL to DWLE resistor gave 3 ps
+       and modelled nothing.
+     - minor
+     - The dummy cells are gone. The first chain stage (N 0.42, P 0.42) is
+       the load, equal to the two pass gates of a real row. DWLE is the DWL
+       net in the schematic.
+     - access bench prints ``wl_to_saen_ns``
+   * - C6
+     - The changed decoder port list had no supplies.
+     - minor
+     - The decoder block has VDD and VSS.
+     - every transient holds the decoder

@@ -1,0 +1,386 @@
+#!/usr/bin/env python3
+"""Whole-macro testbench writer"""
+
+import sys
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+CLOCK_NS = 5.0
+CYCLE_NS = 4 * CLOCK_NS
+FIRST_EDGE_NS = 10.0
+RESET_RELEASE_NS = 6.5
+SETUP_NS = 2.5
+HOLD_NS = 0.1
+EDGE_NS = 0.05
+SAMPLE_NS = 14.0
+WORDS = 16
+BITS = 16
+
+
+def checkerboard(word, bit):
+    return (word + bit) % 2
+
+
+def edge(n):
+    return FIRST_EDGE_NS + CYCLE_NS * n
+
+
+def pwl(points):
+    text = " ".join(f"{t:.3f}n {v}" for t, v in points)
+    return f"pwl({text})"
+
+
+def window_pwl(values, stop_ns):
+    """Each value is valid from one setup time before its edge to one hold time after.
+
+    Outside that window the source drives the complement, so a latch that opens early
+    or closes late captures a wrong value.
+    """
+    def level(bit, expression=None):
+        return expression[bit] if expression else ("{vdd}" if bit else "0")
+
+    points = []
+    last = None
+    for n, (bit, expression) in enumerate(values):
+        start = edge(n) - SETUP_NS
+        stop = edge(n) + HOLD_NS
+        before = level(1 - bit, expression)
+        if last is None:
+            points.append((0.0, before))
+        else:
+            points.append((start - EDGE_NS, before))
+        points.append((start - EDGE_NS, before))
+        points.append((start, level(bit, expression)))
+        points.append((stop, level(bit, expression)))
+        points.append((stop + EDGE_NS, before))
+        last = bit
+    points.append((stop_ns, points[-1][1]))
+    cleaned = []
+    for t, v in points:
+        if cleaned and t <= cleaned[-1][0]:
+            t = cleaned[-1][0] + 0.001
+        cleaned.append((t, v))
+    return pwl(cleaned)
+
+
+def host_pwl(levels, stop_ns, texts=None):
+    """D of a host register: levels[k] is what it launches at CLK4 edge k (edge k at 5k ns).
+
+    D changes in mid-period, so every launch is clean.
+    """
+    def level(bit):
+        if texts:
+            return texts[bit]
+        return "{vdd}" if bit else "0"
+
+    points = [(0.0, level(levels[0]))]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            t = CLOCK_NS * k - CLOCK_NS / 2
+            points += [(t, level(levels[k - 1])), (t + EDGE_NS, level(levels[k]))]
+    points.append((stop_ns, points[-1][1]))
+    return pwl(points)
+
+
+def launches(values, mode):
+    """Per CLK4 edge, what the host register launches for each cycle value.
+
+    mode "window": cycle n's value only at the edge that starts its P3, the complement at the
+    cycle's own edge and the two after it, so new data arrives one clk-to-q after the edge.
+    mode "once": cycle n's value from the edge that starts cycle n-1, as a host running at the
+    access rate would.
+    """
+    edges = int(edge(len(values)) / CLOCK_NS) + 2
+    last = len(values) - 1
+    levels = []
+    for k in range(edges):
+        t = k * CLOCK_NS
+        if mode == "once":
+            n = 0 if t < FIRST_EDGE_NS else int((t - FIRST_EDGE_NS) // CYCLE_NS) + 1
+            levels.append(values[min(n, last)])
+        elif t < FIRST_EDGE_NS - CLOCK_NS:
+            levels.append(1 - values[0])
+        else:
+            m = int((t - FIRST_EDGE_NS + CLOCK_NS) // CYCLE_NS)
+            own_p3 = abs(t - (edge(m) - CLOCK_NS)) < 1e-6
+            levels.append(values[min(m, last)] if own_p3 else 1 - values[min(m, last)])
+    return levels
+
+
+def clock_pwl(stop_ns):
+    points = [(0.0, "0")]
+    t = CLOCK_NS
+    while t < stop_ns:
+        points += [(t, "0"), (t + EDGE_NS, "{vdd}"),
+                   (t + CLOCK_NS / 2, "{vdd}"), (t + CLOCK_NS / 2 + EDGE_NS, "0")]
+        t += CLOCK_NS
+    return pwl(points)
+
+
+def header(title, cycles, stimulus, data_levels=None):
+    """Supplies, sources through kit buffers, the macro and its output loads."""
+    stop_ns = edge(len(cycles)) + 1.0
+    lines = [title, "", ".include ../cells/maysram16.sp", ""]
+    lines += ["* supplies",
+              "* the macro, its controller and the bench drivers each have their own source",
+              "Vdd vdd 0 {vdd}", "Vddc vddc 0 {vdd}", "Vbench vbench 0 {vdd}", ""]
+    lines += ["* clock and reset",
+              f"Vclk clk_src 0 {clock_pwl(stop_ns)}",
+              f"Vrst rst_src 0 pwl(0 0 {RESET_RELEASE_NS - EDGE_NS:.3f}n 0 {RESET_RELEASE_NS:.3f}n {{vdd}})",
+              "Xbclk clk_src 0 0 vbench vbench clk4 sky130_fd_sc_hd__buf_2",
+              "Xbrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2", ""]
+
+    signals = [("we", [1 if c[0] == "w" else 0 for c in cycles])]
+    signals += [(f"a{bit}", [(c[1] >> bit) & 1 for c in cycles]) for bit in range(4)]
+    signals += [(f"d{bit}", [(c[2] >> bit) & 1 for c in cycles]) for bit in range(BITS)]
+    if stimulus == "window":
+        lines.append("* inputs, valid from one setup time before each edge to one hold time after it")
+        for name, values in signals:
+            levels = data_levels if name.startswith("d") else None
+            source = window_pwl([(v, levels) for v in values], stop_ns)
+            lines.append(f"V{name} {name}_src 0 {source}")
+            lines.append(f"Xb{name} {name}_src 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
+    else:
+        if stimulus == "host_window":
+            lines += ["* inputs from host registers on the CLK4 pin",
+                      "* each value is launched at the edge that starts its P3 and replaced on the cycle's",
+                      "* own edge, so hold is tested against a real clk-to-q"]
+        else:
+            lines += ["* inputs from host registers on the CLK4 pin, launched once a cycle"]
+        for name, values in signals:
+            levels = launches(values, "window" if stimulus == "host_window" else "once")
+            texts = data_levels if name.startswith("d") else None
+            source = host_pwl(levels, stop_ns, texts)
+            lines.append(f"V{name} {name}_next 0 {source}")
+            lines.append(f"Xh{name} clk4 {name}_next 0 0 vbench vbench {name} sky130_fd_sc_hd__dfxtp_1")
+    lines.append("")
+
+    lines += ["* macro",
+              "XDUT clk4 rst_n we a0 a1 a2 a3 " + " ".join(f"d{i}" for i in range(BITS)),
+              "+ " + " ".join(f"q{i}" for i in range(BITS)) + " vdd vddc 0 maysram16", ""]
+    lines.append("* output loads, a flip-flop D pin and 5 fF of wire")
+    for bit in range(BITS):
+        lines.append(f"Xlq{bit} 0 q{bit} 0 0 vbench vbench lq{bit} sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"Cq{bit} q{bit} 0 5f")
+    lines.append("")
+    return lines, stop_ns
+
+
+def initial_state(cell_value, output_value):
+    """Start every storage node from a known value; a failed operating point leaves latches metastable."""
+    lines = ["* initial state"]
+    for column in range(BITS):
+        for word in range(WORDS):
+            q, qb = cell_value(word, column)
+            lines.append(f".ic v(xdut.xcol{column}.xc{word}.q)={q}")
+            lines.append(f".ic v(xdut.xcol{column}.xc{word}.qb)={qb}")
+        ql, qlb = output_value(column)
+        lines.append(f".ic v(xdut.xcol{column}.ql)={ql}")
+        lines.append(f".ic v(xdut.xcol{column}.qlb)={qlb}")
+    lines.append("")
+    return lines
+
+
+def word_value(word, inverse=False):
+    value = 0
+    for bit in range(BITS):
+        if checkerboard(word, bit) ^ inverse:
+            value |= 1 << bit
+    return value
+
+
+def control_start(stop_ns, saves):
+    return [".control", "set num_threads=1", "save " + " ".join(saves),
+            f"tran 100p {stop_ns:.1f}n", "",
+            "* thresholds from the supply itself",
+            "meas tran vsupply find v(vdd) at=1n",
+            "let half = vsupply/2", ""]
+
+
+def wordline_sum():
+    return "let wlsum = " + " + ".join(f"v(xdut.wl{r})" for r in range(WORDS))
+
+
+def wordline_checks(n, address):
+    """The addressed row must rise in the cycle and no other row may."""
+    t0 = edge(n)
+    return [f"meas tran wlsel{n} max v(xdut.wl{address}) from={t0:.3f}n to={t0 + 12:.3f}n",
+            f"let others = wlsum - v(xdut.wl{address})",
+            f"meas tran wloth{n} max others from={t0:.3f}n to={t0 + CYCLE_NS - 0.5:.3f}n",
+            f"let errors = errors + (wlsel{n} lt half) + (wloth{n} gt half)"]
+
+
+def read_checks(n, expected_bit, label="errors"):
+    t = edge(n) + SAMPLE_NS
+    lines = []
+    for bit in range(BITS):
+        lines.append(f"meas tran q{n}_{bit} find v(q{bit}) at={t:.3f}n")
+        lines.append(f"let {label} = {label} + abs((q{n}_{bit} gt half) - {expected_bit(bit)})")
+    return lines
+
+
+def macro():
+    cycles = [("w", w, word_value(w)) for w in range(WORDS)]
+    cycles += [("r", w, word_value(w ^ 1)) for w in range(WORDS)]
+    title = "maysram16 checkerboard write and read-back"
+    # data level pair (for a 0 bit, for a 1 bit) follows the inverse-pattern switch
+    levels = {0: "{vdd*inverse}", 1: "{vdd*(1-inverse)}"}
+    lines, stop_ns = header(title, cycles, "host_window", levels)
+    lines = lines[:2] + [".param inverse=0", ""] + lines[2:]
+    lines += ["* pattern switch, read back by the checks",
+              "Vinverse inverse_level 0 {inverse}", "Rinverse inverse_level 0 1k", ""]
+
+    def cell_value(word, column):
+        first = checkerboard(word, column)
+        q = "{vdd*inverse}" if first else "{vdd*(1-inverse)}"
+        qb = "{vdd*(1-inverse)}" if first else "{vdd*inverse}"
+        return q, qb
+
+    lines += initial_state(cell_value, lambda column: ("0", "{vdd}"))
+    saves = ([f"v(q{i})" for i in range(BITS)] + [f"v(xdut.wl{r})" for r in range(WORDS)]
+             + ["v(vdd)", "v(inverse_level)"])
+    lines += control_start(stop_ns, saves)
+    lines += ["meas tran inverse find v(inverse_level) at=1n", wordline_sum(), "let errors = 0", ""]
+    for n, (kind, address, _) in enumerate(cycles):
+        lines.append(f"* cycle {n}, {'write' if kind == 'w' else 'read'} word {address}")
+        lines += wordline_checks(n, address)
+        if kind == "r":
+            lines += read_checks(n, lambda bit, a=address: f"abs({checkerboard(a, bit)} - inverse)")
+    lines += ["", 'echo "errors = $&errors"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def access():
+    far = WORDS - 1
+    pattern = word_value(0)
+    inverse = pattern ^ 0xFFFF
+    cycles = [("w", far, pattern), ("w", 0, inverse), ("r", far, pattern), ("r", 0, inverse)]
+    lines, stop_ns = header("maysram16 read access and split at SAEN", cycles, "window")
+
+    def cell_value(word, column):
+        bit = checkerboard(word, column)
+        return ("{vdd}", "0") if bit else ("0", "{vdd}")
+
+    # start Q opposite to the first read, so every bit switches on both reads
+    def output_value(column):
+        bit = (pattern >> column) & 1
+        return ("0", "{vdd}") if bit else ("{vdd}", "0")
+
+    lines += initial_state(cell_value, output_value)
+    saves = ([f"v(q{i})" for i in range(BITS)] + ["v(clk4)", "v(vdd)", "v(xdut.wlenc)", "v(xdut.pre_b)",
+                                                  "v(xdut.wl0)", f"v(xdut.wl{far})", "v(xdut.dwle)"]
+             + [f"v(xdut.xcol{c}.{node})" for c in range(BITS)
+                for node in ("saen", "bl", "blb", "sao", "saob")])
+    lines += control_start(stop_ns, saves)
+    lines.append("let errors = 0")
+    lines.append("let tmax = 0")
+    lines.append("let smin = 10")
+    for n in (2, 3):
+        kind, address, value = cycles[n]
+        t0 = edge(n)
+        lines += ["", f"* read of word {address}",
+                  f"meas tran tedge{n} when v(clk4)=half rise=1 td={t0 - 1:.3f}n"]
+        for bit in range(BITS):
+            lines.append(f"meas tran tq{n}_{bit} when v(q{bit})=half cross=1 td={t0:.3f}n")
+            lines.append(f"let tmax = max(tmax, tq{n}_{bit} - tedge{n})")
+        for column in range(BITS):
+            lines.append(f"meas tran ts{n}_{column} when v(xdut.xcol{column}.saen)=half rise=1 td={t0:.3f}n")
+            lines.append(f"let split = abs(v(xdut.xcol{column}.bl) - v(xdut.xcol{column}.blb))")
+            lines.append(f"meas tran sp{n}_{column} find split at=ts{n}_{column}")
+            lines.append(f"let smin = min(smin, sp{n}_{column})")
+        lines += read_checks(n, lambda bit, v=value: str((v >> bit) & 1))
+
+    # stage times of the last read, word 0, far column 15
+    t0 = edge(3)
+    lines += ["", "* stage times of the word 0 read, far column",
+              f"meas tran t_wlenc when v(xdut.wlenc)=half rise=1 td={t0:.3f}n",
+              f"meas tran t_wl when v(xdut.wl0)=half rise=1 td={t0:.3f}n",
+              f"meas tran t_wl_start when v(xdut.wl0)=0.1*vsupply rise=1 td={t0:.3f}n",
+              f"meas tran t_pre when v(xdut.pre_b)=0.9*vsupply rise=1 td={t0 - 1:.3f}n",
+              f"meas tran t_saen when v(xdut.xcol15.saen)=half rise=1 td={t0:.3f}n",
+              "let sasum = v(xdut.xcol15.sao) + v(xdut.xcol15.saob)",
+              f"meas tran t_sa when sasum=1.5*vsupply fall=1 td={t0:.3f}n",
+              "let t_access_ns = tmax*1e9",
+              "let split_mv = smin*1e3",
+              "let clk_to_wlen_ns = (t_wlenc - tedge3)*1e9",
+              "let wlen_to_wl_ns = (t_wl - t_wlenc)*1e9",
+              "let wl_to_saen_ns = (t_saen - t_wl)*1e9",
+              "let saen_to_sa_ns = (t_sa - t_saen)*1e9",
+              "let sa_to_q_ns = (tedge3 + tmax - t_sa)*1e9",
+              "let pre_to_wl_ns = (t_wl_start - t_pre)*1e9",
+              'echo "t_access_ns = $&t_access_ns"',
+              'echo "split_mv = $&split_mv"',
+              'echo "read_errors = $&errors"',
+              'echo "clk_to_wlen_ns = $&clk_to_wlen_ns"',
+              'echo "wlen_to_wl_ns = $&wlen_to_wl_ns"',
+              'echo "wl_to_saen_ns = $&wl_to_saen_ns"',
+              'echo "saen_to_sa_ns = $&saen_to_sa_ns"',
+              'echo "sa_to_q_ns = $&sa_to_q_ns"',
+              'echo "pre_to_wl_ns = $&pre_to_wl_ns"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def power():
+    # every write flips its 16 cells and every read flips Q, the most activity a pair can have
+    words = [0, 5, 10, 15, 3, 12]
+    patterns = [word_value(0), word_value(1)]
+    written = {}
+    cycles = []
+    for index, word in enumerate(words):
+        value = patterns[index % 2]
+        written[word] = value
+        cycles += [("w", word, value), ("r", word, value)]
+    lines, stop_ns = header("maysram16 supply power, alternating write and read", cycles, "host_once")
+
+    def cell_value(word, column):
+        bit = (written.get(word, 0) >> column) & 1
+        return ("0", "{vdd}") if bit else ("{vdd}", "0")
+
+    def output_value(column):
+        bit = (patterns[1] >> column) & 1
+        return ("{vdd}", "0") if bit else ("0", "{vdd}")
+
+    lines += initial_state(cell_value, output_value)
+    saves = [f"v(q{i})" for i in range(BITS)] + ["v(vdd)", "i(vdd)", "i(vddc)"]
+    lines += control_start(stop_ns, saves)
+    first, last = 2, len(cycles)
+    start, stop = edge(first), edge(last)
+    lines += ["let errors = 0",
+              f"* power over cycles {first} to {last - 1}, whole read-write pairs",
+              f"meas tran energy integ i(vdd) from={start:.3f}n to={stop:.3f}n",
+              f"meas tran energy_c integ i(vddc) from={start:.3f}n to={stop:.3f}n",
+              f"let power_uw = -energy*vsupply/{(stop - start) * 1e-9:.3e}*1e6",
+              f"let vddc_power_uw = -energy_c*vsupply/{(stop - start) * 1e-9:.3e}*1e6"]
+    for n, (kind, address, value) in enumerate(cycles):
+        if kind == "r":
+            lines.append(f"* read of word {address}")
+            lines += read_checks(n, lambda bit, v=value: str((v >> bit) & 1))
+        elif n > 1:
+            previous = cycles[n - 1][2]
+            t0 = edge(n)
+            lines.append(f"* write of word {address}, Q must hold the last read")
+            for bit in range(BITS):
+                level = (previous >> bit) & 1
+                statistic = "min" if level else "max"
+                compare = "lt" if level else "gt"
+                lines.append(f"meas tran h{n}_{bit} {statistic} v(q{bit}) from={t0:.3f}n to={t0 + CYCLE_NS:.3f}n")
+                lines.append(f"let errors = errors + (h{n}_{bit} {compare} half)")
+    lines += ['echo "power_uw = $&power_uw"', 'echo "vddc_power_uw = $&vddc_power_uw"',
+              'echo "errors = $&errors"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    note = "* Generated by scripts/gen_benches.py; edit the script, not this file.\n"
+    for name, text in (("macro", macro()), ("access", access()), ("power", power())):
+        title, rest = text.split("\n", 1)
+        path = BENCHES / f"{name}.sp"
+        path.write_text(title + "\n" + note + rest)
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
