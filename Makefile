@@ -22,7 +22,7 @@ AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 all: build
 
-build: build/ctrl/ctrl.sp check-netlists
+build: build/ctrl/ctrl.sp check-netlists tables size
 
 # controller gate netlist
 CTRL_DIR := build/ctrl
@@ -66,7 +66,8 @@ macro: build/ctrl/ctrl.sp
 # inverse checkerboard, recorded under runs/
 inverse: build/ctrl/ctrl.sp
 	@mkdir -p runs
-	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER_NAME) $(AT) --at inverse=1 | tee runs/inverse_$(CORNER_NAME).txt
+	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER_NAME) $(AT) --at inverse=1 > runs/inverse_$(CORNER_NAME).txt; \
+	status=$$?; cat runs/inverse_$(CORNER_NAME).txt; exit $$status
 
 # butterflies and SNM at one supply, typical corner, 27 C
 SNM_VDD = $(or $(VDD),1.62)
@@ -80,11 +81,14 @@ snm:
 	$(PYTHON) -m maysram16.snm --dir $$runs --plot doc/snm_butterfly.png; \
 	echo "snm: butterflies in doc/snm_butterfly.png"
 
+# each whole-macro ngspice run holds about 3.2 GB, so five at once stay inside 24 GB
+JOBS ?= 5
+
 test: build
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 clean:

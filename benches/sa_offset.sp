@@ -7,7 +7,8 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * bitlines
-* 22 fF each, as measured on the column; the split is set at the sources
+* 22 fF each, an estimate of the bitline's own load (16 pass-gate junctions, precharge,
+* write gates and 6 fF of wire); the split is set at the sources
 Vbl bl_src 0 {vdd}
 Vblb blb_src 0 {vdd-dv}
 Rbl bl_src bl 2k

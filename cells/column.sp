@@ -51,7 +51,7 @@ XPRR BLB PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2
 XPEQ BL PRE_B BLB VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * SAEN chain
-* two stages: the cell drives well over 100 uA, so the split builds within a few tens of ps
+* two stages: the cell drives 96 to 200 uA into about 32 fF, so the split builds within tens of ps
 * the first stage's gate is the dummy row's load, equal to the two pass gates a real row sees
 XSCN1 SC1 DWLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSCP1 SC1 DWLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -110,14 +110,17 @@ Severities: *function* breaks a write or read; *binding* breaks a binding row;
      - The macro bench counts an error in every cycle where the addressed
        row stays below VDD/2 or the sum of the other rows rises above it,
        and starts every cell at the inverse of its first written value.
-     - macro bench, ``errors``
+     - macro bench, ``wordline_errors`` (project row ``wordline_select``,
+       every corner) and ``errors``
    * - I2
      - Latches open for all of P3 close a flip-flop delay after the edge, so
        a host register launching on the same edge writes the next word.
      - function
      - The latches close on the buffered clock itself (see C1 and C2 for the
        form that was kept).
-     - macro bench, inputs from host flip-flops on the CLK4 pin
+     - macro bench, inputs from host flip-flops on the CLK4 pin; access
+       bench, inputs changing one hold time (0.1 ns) after each edge
+       (project row ``input_hold``, every corner)
    * - C1
      - The clock-gated latch still closes 0.6 to 0.8 ns after the pin at
        ss_cold, later than a host flip-flop's clock-to-Q.

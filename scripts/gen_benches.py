@@ -208,7 +208,7 @@ def wordline_checks(n, address):
     return [f"meas tran wlsel{n} max v(xdut.wl{address}) from={t0:.3f}n to={t0 + 12:.3f}n",
             f"let others = wlsum - v(xdut.wl{address})",
             f"meas tran wloth{n} max others from={t0:.3f}n to={t0 + CYCLE_NS - 0.5:.3f}n",
-            f"let errors = errors + (wlsel{n} lt half) + (wloth{n} gt half)"]
+            f"let wordline_errors = wordline_errors + (wlsel{n} lt half) + (wloth{n} gt half)"]
 
 
 def read_checks(n, expected_bit, label="errors"):
@@ -241,13 +241,18 @@ def macro():
     saves = ([f"v(q{i})" for i in range(BITS)] + [f"v(xdut.wl{r})" for r in range(WORDS)]
              + ["v(vdd)", "v(inverse_level)"])
     lines += control_start(stop_ns, saves)
-    lines += ["meas tran inverse find v(inverse_level) at=1n", wordline_sum(), "let errors = 0", ""]
+    lines += ["meas tran inverse find v(inverse_level) at=1n", wordline_sum(),
+              "let errors = 0", "let wordline_errors = 0", ""]
     for n, (kind, address, _) in enumerate(cycles):
         lines.append(f"* cycle {n}, {'write' if kind == 'w' else 'read'} word {address}")
         lines += wordline_checks(n, address)
         if kind == "r":
             lines += read_checks(n, lambda bit, a=address: f"abs({checkerboard(a, bit)} - inverse)")
-    lines += ["", 'echo "errors = $&errors"', ".endc", ".end", ""]
+    lines += ["", "* every wrong row counts as an error of the function too",
+              'echo "bit_errors = $&errors"',
+              "let errors = errors + wordline_errors",
+              'echo "wordline_errors = $&wordline_errors"',
+              'echo "errors = $&errors"', ".endc", ".end", ""]
     return "\n".join(lines)
 
 

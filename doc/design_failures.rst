@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each entry is a failure met while the macro was brought up, with its cause
+and the fix that is now in the sources. Figures come from the schematic.
+
+Read decided before WE was latched (access bench, ss_cold)
+-----------------------------------------------------------
+
+With A, WE and D presented 1.0 ns before the cycle's edge, both reads of the
+access bench at ss_cold, -40 C, ran as writes. The latched WE fell only at
+the edge itself, because its path is the hold delay cell (0.63 ns), the latch
+(about 0.4 ns), the next-state gates and the flip-flop's setup. The input
+setup time is 2.5 ns, and the access bench presents its inputs exactly that
+early. After the change all seven access runs read correctly.
+
+Controller one phase early after reset (macro bench, ss_cold)
+-------------------------------------------------------------
+
+The checkerboard at ss_cold gave 188 errors, with the wrong rows rising. The
+bench released RST_N 0.5 ns after a CLK4 rising edge, while the buffered
+clock was still rising, so the phase counter left reset on that edge and ran
+one CLK4 period ahead of the bench. RST_N must rise at least 1.5 ns after a
+CLK4 rising edge and at least 1.0 ns before the falling edge that follows.
+Every bench now releases RST_N 1.5 ns after the edge.
+
+Precharge still on when the row rises
+-------------------------------------
+
+In the first access run at tt, PRE_B reached half the supply 15 ps after the
+selected wordline started to rise, and at ff_hot its 90% point came 48 ps
+late. The PRE_B line carried about 106 um of PMOS gate on a 3 um / 6 um
+driver, while WLEN went through a lighter two-stage driver. The PRE_B driver
+was enlarged to 8 um / 16 um, the sense amplifier's own precharge devices
+were cut to minimum width, and the WLEN and RDEN line drivers got two more
+stages with L 0.3 um, identical on both lines. The access bench prints the
+gap as ``pre_to_wl_ns`` and the project row ``precharge_release`` holds it
+above zero at every corner.
+
+Delay cell that stops ngspice in the slow models
+------------------------------------------------
+
+The first controller netlist held sky130_fd_sc_hd__dlygate4sd3_1 as the hold
+delay in front of each input latch. Any deck holding it stops at the ss
+section of the kit's models with "Pclm = -0.187 is not positive", from the
+cell's 0.42/0.5 um high-threshold PMOS. The delay cell is now
+sky130_fd_sc_hd__clkdlybuf4s50_1 (367/304 ps at tt), which runs at all five
+corners.
+
+Reset latch lost in synthesis
+-----------------------------
+
+Read through Yosys's read_slang, the input latches with asynchronous clear
+became plain latches with feedback multiplexers, which mapped onto
+lpflow_inputisolatch_1 and AND gates with no reset pin. The synthesis script
+reads the RTL with read_verilog -sv, which maps them onto dlrtp_1, and it
+fails on any sequential cell other than dfrtp_1, dfrtn_1 and the reset
+latches.

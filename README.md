@@ -1,0 +1,142 @@
+# maysram16
+
+maysram16 is a 16-word by 16-bit single-port 6T SRAM macro for a microcontroller's
+scratchpad, built from the SKY130 PDK's nfet_01v8 and pfet_01v8 devices at 1.8 V
+(1.62 to 1.98 V, -40 to 85 C). Each word is one row, so every access reads or writes
+all 16 columns. A latch sense amplifier in each column is fired by a self-timed SAEN
+that starts at the far end of a dummy wordline, and a SystemVerilog controller turns a
+clock at four times the access rate into the precharge, wordline, isolation and write
+phases.
+
+```
+  CLK4 RST_N  WE  A[3:0]  D[15:0]
+    |    |     |    |       |
+  +-v----v-----v----v-------v--+  VDDC
+  | ctrl (kit cells)           |  clock buffer, phase counter, hold delays,
+  +--+-----+------+----+----+--+  input latches, phase flip-flops
+   PRE_BC WLENC RDENC RISO_BC WENC PAC PBC DC[15:0]
+     |     |      |     |    |     |   |     |
+  +--v-----v------v-----v----v-----v---v-----v--+
+  | decoder (VDD): line drivers, 16 NAND3-INV   |
+  | rows, dummy row on RDEN                     |
+  +--+--------------------+---------------------+
+    WL[15:0]  PRE_B RISO_B WEN DL[15:0]   DWL
+  +--v--------------------v---------------------v--+
+  | column x16: 16 bitcells on BL/BLB, precharge   |  VDD
+  | and equaliser, PMOS read isolation, latch SA,  |
+  | two-stage SAEN chain from DWL, SR output latch |
+  | and Q buffer, write driver and NMOS pass gates |
+  +-----------------------+------------------------+
+                          Q[15:0]
+```
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), simulated with
+`signoff sim signoff/maysram16.toml BENCH --corner CORNER` on 2026-12-24 in the design
+that this README describes. The corners are those of the specification: tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_hot (1.62 V, 85 C) and
+fs_cold (1.62 V, -40 C). The whole sign-off run in `make test` judges the same rows.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Bench run |
+|---|---|---|---|---|---|---|---|
+| function_tt, function: checkerboard errors over 256 bits | 0 | 0 | 0 | 0 | 0 | 0 | macro, one run a corner |
+| the same, inverse pattern | 0 | 0 | not run | not run | not run | not run | `make inverse CORNER=tt`, recorded in `runs/inverse_tt.txt` |
+| wordline_select: cycles with a wrong row | 0 | 0 | not run | not run | not run | not run | macro, inverse pattern, tt |
+| read_access: CLK4 edge to last Q, ns | at most 5.0 (stretch 3.5) | 1.33 | 2.10 at -40 C, 2.02 at 85 C | 1.01 | 1.61 | 1.67 at 85 C | access |
+| split: least of 16 columns at SAEN, mV | at least 100 | 773 | 630 | 837 | 810 | 739 | access |
+| precharge_release: PRE_B 90% to row 10%, ns | at least 0 | 0.114 | 0.191 | 0.071 | 0.128 | 0.156 | access |
+| read_snm at 1.62 V, worst of -40 and 85 C, mV | at least 140 | | | | 311 at 85 C | | snm, every corner at both temperatures |
+| write_snm at 1.62 V, worst of -40 and 85 C, mV | at least 300 | | | | | 572 at 85 C | snm, every corner at both temperatures |
+| read_snm_3sigma: mean - 3 sigma, 50 samples, tt 1.62 V, mV | at least 80 (stretch) | 305 | | | | | snm, mismatch samples |
+| sa_offset_sigma: 50 samples, mV | at most 10 | 4.40 | | | | | sa_offset, mismatch samples |
+| power: VDD alone, alternating read and write, uW | at most 300 | 238 | | | | | power (VDDC, the controller: 120 uW) |
+| power_errors: wrong reads or Q moving in a write | 0 | 0 | | | | | power |
+
+The read SNM is least at sf_hot, 85 C (311 mV), and the write SNM at fs_cold, 85 C
+(572 mV); each row lists its worst point only. An empty cell is a corner that the
+row does not judge. The split is far above the plan's 150 to 250 mV target because
+the read current of the slowest cell (96 to 200 uA over the corners, `make size`)
+is several times the plan's estimate, and the SAEN chain cannot be shorter than two
+stages.
+
+Run times at tt on 8 cores, one ngspice thread each: macro 14 min (inverse 12 min),
+access 2.5 to 3 min, power 5 min, snm under 1 min a point, sa_offset about 1 min for
+50 samples, `make tables size` 1 min.
+
+## Getting started
+
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys, Python 3 with
+numpy, matplotlib and pytest, and the sign-off command `signoff`, which judges every
+row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed
+off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+On a fresh machine, these two commands build the controller netlist, run the
+checkerboard at the typical corner, and then run the whole test:
+
+```
+make macro
+make test
+```
+
+`make test` runs the pytest cases and then `signoff run` on every configuration in
+`signoff/`. It takes about 40 minutes on 8 cores, most of it in the five checkerboard
+runs.
+
+## Interface
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK4 | input | clock at four times the access rate (200 MHz for 50 MHz accesses) |
+| RST_N | input | asynchronous reset, active low; parks the controller in precharge |
+| WE | input | 1 writes, 0 reads |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, held until the next read |
+| VDD | supply | array, decoder and line drivers |
+| VDDC | supply | controller |
+| VSS | ground | |
+
+One access takes four CLK4 periods, P0 to P3. The access starts at the CLK4 rising
+edge that begins P0: the wordline rises in P0, a read fires its sense amplifiers and
+updates Q in P0, a write completes in P1, the wordline falls in P2, and P3
+precharges the bitlines. A, WE and D are latched at the edge that begins P0, so a
+host may launch the next access's inputs from registers clocked by that same edge.
+
+| Timing, to the CLK4 rising edge that starts P0 | Value |
+|---|---|
+| A, WE and D setup | 2.5 ns |
+| A, WE and D hold | 0.1 ns |
+| RST_N rising, after the preceding CLK4 rising edge | at least 1.5 ns |
+| RST_N rising, before the following CLK4 falling edge | at least 1.0 ns |
+| first P0 | the first CLK4 rising edge after RST_N rises |
+| read access, CLK4 edge to the last Q bit at VDD/2 | see the results |
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make build` | synthesises the controller into `build/ctrl/ctrl.sp` and checks the generated netlists |
+| `make macro CORNER=ss TEMP=-40 VDD=1.62` | the checkerboard run at one corner (default tt) |
+| `make inverse CORNER=...` | the same with the inverse pattern, recorded in `runs/` |
+| `make snm VDD=1.62` | hold, read and write butterflies and SNM at tt, plotted into `doc/snm_butterfly.png` |
+| `make tables` | nfet_01v8 and pfet_01v8 sweeps into gm/ID, delay and sigma(Vt) tables in `build/tables/` |
+| `make size` | picks the bitcell, sense amplifier and SAEN chain sizes and checks that the netlists carry them |
+| `make netlists` | rewrites the generated decoder, top level and whole-macro benches |
+| `make test` | pytest, then `signoff run` on every configuration |
+
+CORNER takes a process name (tt, ss, ff, sf, fs) or a corner name of the
+configuration (tt, ss_cold, ff_hot, sf_hot, fs_cold).
+
+## Sources
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block: bitcell, senseamp and column are hand-written; decoder and the top level maysram16 are typed out by `scripts/gen_netlists.py` |
+| `rtl/ctrl.sv` | the controller |
+| `scripts/` | controller synthesis and SPICE conversion, netlist and bench writers |
+| `benches/` | ngspice decks: macro, access and power are typed out by `scripts/gen_benches.py`; snm, sa_offset and column_block are hand-written |
+| `maysram16/` | SNM extractor, device tables and sizing |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | design review, design failures, plots |
+| `tests/` | pytest cases; `tests/cases/` holds inputs the project wrote itself |
