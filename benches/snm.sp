@@ -1,5 +1,10 @@
 maysram16 bitcell butterflies
 
+* the DC sweeps use ngspice's own sparse solver: under KLU, which the configuration sets for
+* the long transients, gmin and source stepping failed at the read points and ngspice fell
+* back to a transient operating point
+.option sparse
+
 Vdd vdd 0 {vdd}
 
 * wordline and bitlines
@@ -14,13 +19,14 @@ Eblb blb 0 cblb 0 {vdd}
 Xc wl bl blb vdd 0 bitcell
 
 * loop breaking
-* a storage node is forced through 1 mOhm while the other force sits behind 1 TOhm; both
-* halves of a butterfly come from one instance, so they share one mismatch draw
+* a storage node is forced through 1 Ohm (under 0.2 mV at the cell's drive) while the other
+* force sits behind 1 GOhm (2 nA). Both halves of a butterfly come from one instance, so they
+* share one mismatch draw
 Vs  s   0 0
 Efq  fq  0 s 0 {vdd}
 Efqb fqb 0 s 0 {vdd}
-Rq  fq  xc.q  1m
-Rqb fqb xc.qb 1T
+Rq  fq  xc.q  1
+Rqb fqb xc.qb 1G
 
 .control
 set num_threads=1
@@ -33,34 +39,34 @@ option numdgt=7
 alter vcwl dc = 0
 alter vcbl dc = 1
 alter vcblb dc = 1
-alter rq = 1m
-alter rqb = 1e12
+alter rq = 1
+alter rqb = 1e9
 dc vs 0 1 0.001
 wrdata snm_hold_q.dat v(xc.q) v(xc.qb)
-alter rq = 1e12
-alter rqb = 1m
+alter rq = 1e9
+alter rqb = 1
 dc vs 0 1 0.001
 wrdata snm_hold_qb.dat v(xc.q) v(xc.qb)
 
 * read, WL high, bitlines high
 alter vcwl dc = 1
-alter rq = 1m
-alter rqb = 1e12
+alter rq = 1
+alter rqb = 1e9
 dc vs 0 1 0.001
 wrdata snm_read_q.dat v(xc.q) v(xc.qb)
-alter rq = 1e12
-alter rqb = 1m
+alter rq = 1e9
+alter rqb = 1
 dc vs 0 1 0.001
 wrdata snm_read_qb.dat v(xc.q) v(xc.qb)
 
 * write a 0 into Q, BL low
 alter vcbl dc = 0
-alter rq = 1m
-alter rqb = 1e12
+alter rq = 1
+alter rqb = 1e9
 dc vs 0 1 0.001
 wrdata snm_write_q.dat v(xc.q) v(xc.qb)
-alter rq = 1e12
-alter rqb = 1m
+alter rq = 1e9
+alter rqb = 1
 dc vs 0 1 0.001
 wrdata snm_write_qb.dat v(xc.q) v(xc.qb)
 .endc

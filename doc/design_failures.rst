@@ -56,3 +56,20 @@ lpflow_inputisolatch_1 and AND gates with no reset pin. The synthesis script
 reads the RTL with read_verilog -sv, which maps them onto dlrtp_1, and it
 fails on any sequential cell other than dfrtp_1, dfrtn_1 and the reset
 latches.
+
+Butterfly sweeps on a transient operating point (snm bench)
+-----------------------------------------------------------
+
+At every corner, ngspice found some of the snm bench's operating points only
+by its transient fallback, which signoff notes as a node that may float. Two
+causes were found by running the deck that signoff wrote directly in ngspice.
+The loop was broken by forcing one storage node through 1 mOhm while the
+other force sat behind 1 TOhm; fifteen decades between the two left the
+matrix ill-conditioned, and with 1 Ohm and 1 GOhm (under 0.2 mV of error at
+the cell's drive, 2 nA of leak) the failures fell from 14 to 1 at tt, 85 C.
+The rest came from KLU, which the configuration sets for the long
+transients: at sf_hot, -40 C, the read sweeps still fell back to transient
+operating points under KLU and converged at every point under ngspice's own
+sparse solver. The snm deck now sets ``.option sparse``. The SNM at tt,
+85 C, 1.62 V did not move by 0.1 mV between the two resistor pairs (643.2,
+375.3 and 610.4 mV for hold, read and write).

@@ -54,14 +54,14 @@ fs_cold (1.62 V, -40 C). The whole sign-off run in `make test` judges the same r
 | power_errors: wrong reads or Q moving in a write | 0 | 0 | | | | | power |
 
 The read SNM is least at sf_hot, 85 C (311 mV), and the write SNM at fs_cold, 85 C
-(572 mV); each row lists its worst point only. An empty cell is a corner that the
-row does not judge. The split is far above the plan's 150 to 250 mV target because
+(572 mV); the SNM rows list their worst point only. Elsewhere an empty cell is a
+corner that the row does not judge. The split is far above the plan's 150 to 250 mV target because
 the read current of the slowest cell (96 to 200 uA over the corners, `make size`)
 is several times the plan's estimate, and the SAEN chain cannot be shorter than two
 stages.
 
 Run times at tt on 8 cores, one ngspice thread each: macro 14 min (inverse 12 min),
-access 2.5 to 3 min, power 5 min, snm under 1 min a point, sa_offset about 1 min for
+access 2.5 to 3 min, power 5 min, snm 25 s for all ten corner points and 50 samples, sa_offset about 1 min for
 50 samples, `make tables size` 1 min.
 
 ## Getting started
