@@ -111,7 +111,10 @@ Severities: *function* breaks a write or read; *binding* breaks a binding row;
        row stays below VDD/2 or the sum of the other rows rises above it,
        and starts every cell at the inverse of its first written value.
      - macro bench, ``wordline_errors`` (project row ``wordline_select``,
-       every corner) and ``errors``
+       every corner) and ``errors``. A copy of the project whose row NAND3s
+       take PA on both predecode inputs, run once through the macro bench at
+       tt, gave 32 wrong cycles of 32 and 32 wrong bits; it is not yet a
+       planted fault of the configuration (the faults are pending).
    * - I2
      - Latches open for all of P3 close a flip-flop delay after the edge, so
        a host register launching on the same edge writes the next word.
