@@ -42,7 +42,8 @@ fs_cold (1.62 V, -40 C). The whole sign-off run in `make test` judges the same r
 |---|---|---|---|---|---|---|---|
 | function_tt, function: checkerboard errors over 256 bits | 0 | 0 | 0 | 0 | 0 | 0 | macro, one run a corner |
 | the same, inverse pattern | 0 | 0 | not run | not run | not run | not run | `make inverse CORNER=tt`, recorded in `runs/inverse_tt.txt` |
-| wordline_select: cycles with a wrong row | 0 | 0 | not run | not run | not run | not run | macro, inverse pattern, tt |
+| wordline_select: cycles with a wrong row | 0 | 0 | 0 | 0 | 0 | 0 | macro, checkerboard, in the `make test` run of 2026-12-24; the inverse run at tt also gave 0 |
+| input_hold: wrong read bits, inputs changing 0.1 ns after the edge | 0 | 0 | 0 | 0 | 0 | 0 | access, in the `make test` run of 2026-12-24 |
 | read_access: CLK4 edge to last Q, ns | at most 5.0 (stretch 3.5) | 1.33 | 2.10 at -40 C, 2.02 at 85 C | 1.01 | 1.61 | 1.67 at 85 C | access |
 | split: least of 16 columns at SAEN, mV | at least 100 | 773 | 630 | 837 | 810 | 739 | access |
 | precharge_release: PRE_B 90% to row 10%, ns | at least 0 | 0.114 | 0.191 | 0.071 | 0.128 | 0.156 | access |
