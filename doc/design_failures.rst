@@ -11,8 +11,9 @@ With A, WE and D presented 1.0 ns before the cycle's edge, both reads of the
 access bench at ss_cold, -40 C, ran as writes. The latched WE fell only at
 the edge itself, because its path is the hold delay cell (0.63 ns), the latch
 (about 0.4 ns), the next-state gates and the flip-flop's setup. The input
-setup time is 2.5 ns, and the access bench presents its inputs exactly that
-early. After the change all seven access runs read correctly.
+setup time was raised to 2.5 ns, and the access bench now presents its inputs
+exactly that early. With that setup time all seven access runs read
+correctly.
 
 Controller one phase early after reset (macro bench, ss_cold)
 -------------------------------------------------------------
@@ -44,8 +45,9 @@ The first controller netlist held sky130_fd_sc_hd__dlygate4sd3_1 as the hold
 delay in front of each input latch. Any deck holding it stops at the ss
 section of the kit's models with "Pclm = -0.187 is not positive", from the
 cell's 0.42/0.5 um high-threshold PMOS. The delay cell is now
-sky130_fd_sc_hd__clkdlybuf4s50_1 (367/304 ps at tt), which runs at all five
-corners.
+sky130_fd_sc_hd__clkdlybuf4s50_1, which runs at all five corners. A
+one-cell ngspice run at tt, 1.8 V, 27 C (driven by buf_2, 5 fF load) gave it
+384 ps rising and 320 ps falling.
 
 Reset latch lost in synthesis
 -----------------------------

@@ -208,7 +208,7 @@ def wordline_checks(n, address):
     return [f"meas tran wlsel{n} max v(xdut.wl{address}) from={t0:.3f}n to={t0 + 12:.3f}n",
             f"let others = wlsum - v(xdut.wl{address})",
             f"meas tran wloth{n} max others from={t0:.3f}n to={t0 + CYCLE_NS - 0.5:.3f}n",
-            f"let wordline_errors = wordline_errors + (wlsel{n} lt half) + (wloth{n} gt half)"]
+            f"let wordline_errors = wordline_errors + (((wlsel{n} lt half) + (wloth{n} gt half)) gt 0)"]
 
 
 def read_checks(n, expected_bit, label="errors"):

@@ -81,7 +81,9 @@ make test
 ```
 
 `make test` runs the pytest cases and then `signoff run` on every configuration in
-`signoff/`. It takes about 40 minutes on 8 cores, most of it in the five checkerboard
+`signoff/`. It runs five ngspice jobs at once (`JOBS=5`), because each whole-macro
+run holds about 3.2 GB. In the `.ci/run` of 2026-12-24 on 8 cores and 24 GB, the
+sign-off run took 26 minutes of the whole 27, most of it in the five checkerboard
 runs.
 
 ## Interface
