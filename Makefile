@@ -45,6 +45,9 @@ gds: $(GDS)
 $(GDS) &: $(wildcard layout/*.py)
 	$(PYTHON) -m layout.column --out build/gds
 
+# files that a whole-macro deck reads besides the committed netlists
+MACRO_INPUTS := $(GDS) $(CTRL_DIR)/ctrl.sp
+
 # plot of the drawn column, with zooms on the bitcell rows near the top and on the senseamp
 plot: gds
 	$(PYTHON) -m layout.plot --gds build/gds/column.gds --out doc/column_layout.png \
@@ -74,18 +77,22 @@ check-netlists:
 	@echo "generated netlists match their generators"
 
 # device tables and sizing
-tables:
+TABLES := build/tables/nfet_01v8.npz build/tables/pfet_01v8.npz build/tables/inverter.npz
+
+tables: $(TABLES)
+
+$(TABLES) &: maysram16/tables.py
 	$(PYTHON) -m maysram16.tables
 
-size:
+size: $(TABLES)
 	$(PYTHON) -m maysram16.size
 
 # whole-macro checkerboard
-macro: build/ctrl/ctrl.sp
+macro: $(MACRO_INPUTS)
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER_NAME) $(AT)
 
 # inverse checkerboard, recorded under runs/
-inverse: build/ctrl/ctrl.sp
+inverse: $(MACRO_INPUTS)
 	@mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER_NAME) $(AT) --at inverse=1 > runs/inverse_$(CORNER_NAME).txt; \
 	status=$$?; cat runs/inverse_$(CORNER_NAME).txt; exit $$status
@@ -94,7 +101,7 @@ inverse: build/ctrl/ctrl.sp
 SNM_VDD = $(or $(VDD),1.62)
 SNM_RUNS := build/signoff/maysram16.sim.snm/spec/snm
 
-snm:
+snm: gds
 	$(SIGNOFF) sim $(CONFIG) snm --corner tt --at vdd=$(SNM_VDD) --at temp=27 --samples 0
 	@set -e; runs=$$(ls -d $(SNM_RUNS)/tt_temp_*_vdd_* 2>/dev/null); \
 	if [ $$(echo "$$runs" | wc -w) -ne 1 ]; then \
@@ -146,16 +153,16 @@ cross_sim = mkdir -p $(CROSS_OUT); echo "signoff sim $(1) --corner $(cross_corne
 
 crossings: $(CROSS_RUNS) $(CROSS_WIRE_RUNS)
 
-$(CROSS_RUNS): gds build/ctrl/ctrl.sp
+$(CROSS_RUNS): $(MACRO_INPUTS)
 	@$(call cross_sim,runs/crossings.toml $(cross_bench),$(cross_bench).$(cross_corner))
 
-$(CROSS_WIRES) &: gds
+$(CROSS_WIRES) &: $(GDS)
 	$(SIGNOFF) extract signoff/column.toml column
 	mkdir -p $(CROSS_OUT)
 	$(PYTHON) scripts/scale_wires.py build/extracted/column.spice $(CROSS_OUT)/column_wire_high.spice --factor 1.2
 	$(PYTHON) scripts/scale_wires.py build/extracted/column.spice $(CROSS_OUT)/column_wire_low.spice --factor 0.8
 
-$(CROSS_WIRE_RUNS): $(CROSS_WIRES) build/ctrl/ctrl.sp
+$(CROSS_WIRE_RUNS): $(CROSS_WIRES) $(MACRO_INPUTS)
 	@$(call cross_sim,runs/crossings_$(cross_bench).toml column_read access,$(cross_bench).$(cross_corner))
 
 # datasheet from the last signoff run; DATASHEET_RUNS and DATASHEET_RUN name another run's

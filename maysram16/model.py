@@ -649,8 +649,12 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply in V, default the corner's")
     parser.add_argument("--rows", type=int, default=COLUMN_ROWS, help="rows on a bitline")
     parser.add_argument("--work", help="run folder, default a new temporary one")
-    parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"),
-                        help="folder with the extracted column.spice and bitcell.spice (make extract)")
+    netlists = parser.add_mutually_exclusive_group()
+    netlists.add_argument("--extracted", metavar="DIR",
+                          help="folder with the extracted column.spice and bitcell.spice, default"
+                               " build/extracted, which make extract builds when it is missing")
+    netlists.add_argument("--schematic", action="store_true",
+                          help="simulate the schematics, which carry no wiring and read the split high")
     parser.add_argument("--signoff", action="store_true",
                         help="run as signoff's command bench, on its header and netlists")
     args = parser.parse_args(argv)
@@ -665,21 +669,49 @@ def main(argv=None):
             run_corner(simulator, args.rows)
             return 0
 
-        # Take the drawn blocks' extraction where there is one
         corners = [corner_from_arguments(args, name) for name in args.corner.split(",")]
-        extracted = Path(args.extracted)
-        if all((extracted / name).is_file() for name in ("column.spice", "bitcell.spice")):
-            print(f"model: blocks from the extraction in {extracted}")
-        else:
-            print(f"model: no extraction in {extracted} (make extract), so the blocks are the"
-                  " schematics, which carry no wiring and read the split high")
-            extracted = None
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk or not Path(pdk, "sky130A").is_dir():
+            raise ModelError("PDK_ROOT does not hold sky130A, so no block can be simulated")
+
+        # Build the default extraction when it is missing. The schematics lost the wire loads
+        # when the column was drawn, so they are taken only on --schematic.
+        extracted = None
+        if not args.schematic:
+            extracted = Path(args.extracted or ROOT / "build" / "extracted")
+            blocks = [extracted / name for name in ("column.spice", "bitcell.spice")]
+            missing = [str(path) for path in blocks if not path.is_file()]
+            if missing and args.extracted:
+                raise ModelError(f"no extraction {' or '.join(missing)}")
+            if missing:
+                print(f"model: no extraction in {extracted}, so running make extract in {ROOT}", flush=True)
+                try:
+                    done = subprocess.run(["make", "extract", f"PYTHON={sys.executable}"], cwd=ROOT)
+                except FileNotFoundError:
+                    raise ModelError("make is not installed, so the extraction cannot be built") from None
+                if done.returncode:
+                    raise ModelError(f"make extract failed with exit {done.returncode}, so there is no"
+                                     f" extraction to simulate; --schematic runs the schematics instead")
+                missing = [str(path) for path in blocks if not path.is_file()]
+                if missing:
+                    raise ModelError(f"make extract wrote no {' or '.join(missing)}")
 
         work = Path(args.work or tempfile.mkdtemp(prefix="maysram16_model_"))
         results = {}
         for corner in corners:
             simulator = Simulator(corner, work / corner["name"] if len(corners) > 1 else work,
                                   extracted=extracted)
+
+            # Refuse an extraction folder that holds schematics
+            if extracted:
+                schematics = [name for name in ("column", "bitcell") if simulator.sources[name] != "extracted"]
+                if schematics:
+                    raise ModelError(f"{simulator.netlist_where}: the {' and '.join(schematics)} netlists"
+                                     " carry no extraction heading")
+                print(f"model: extracted netlists {simulator.netlist_where}")
+            else:
+                print(f"model: schematic netlists {simulator.netlist_where}, which carry no wiring"
+                      " and read the split high")
             results[corner["name"]] = run_corner(simulator, args.rows)
         if len(results) > 1:
             worst = pick_worst(results)

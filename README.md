@@ -163,15 +163,18 @@ the split and its spread both grow with the delay, so at ss_cold the estimate fa
 up to about 140 ps and then stays near 10^-33 a bit (`doc/model_failure.png`).
 
 ```
-make extract
 python3 -m maysram16.model --corner ss --temp -40 --rows 16
 python3 -m maysram16.model --corner ss,fs
 ```
 
-Without `make extract` the model runs on the schematics, which carry no wiring, and says so.
-The model takes its row and SAEN timing from the column read on transistors, and prints that
-read's split and the model's error beside its own figures. In `signoff run` the `model` bench
-does the same on the extracted column at every corner.
+The model simulates the extracted column and bitcell in `build/extracted/`. When that folder
+holds no extraction, the model runs `make extract` first, which also draws the layout if
+needed, and it stops with an error if the extraction cannot be built. `--extracted DIR` reads
+another folder, which the model does not build. `--schematic` runs the model on the
+schematics instead, which carry no wiring and read the split high. The model prints the
+netlists that it simulates. It takes its row and SAEN timing from the column read on
+transistors, and prints that read's split and the model's error beside its own figures.
+In `signoff run` the `model` bench does the same on the extracted column at every corner.
 
 | Corner | Model split (mV) | Transistor split (mV) | Error | Margin | log10 failure, one bit |
 |---|---|---|---|---|---|
@@ -235,8 +238,8 @@ Python 3 with numpy, matplotlib, pytest and gdstk, and the sign-off command
 extraction of the drawn blocks. Only a run whose last line reads `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-On a fresh machine, these two commands build the controller netlist, run the
-checkerboard at the typical corner, and then run the whole test:
+On a fresh machine, these two commands draw the layout, build the controller netlist, run
+the checkerboard at the typical corner, and then run the whole test:
 
 ```
 make macro
@@ -244,10 +247,12 @@ make test
 ```
 
 `make test` runs the pytest cases and then `signoff run` on every configuration in
-`signoff/`. Each whole-macro ngspice run holds about 3.2 GB, so the number of jobs
-(`JOBS`) is the smaller of the core count and the free memory divided by 3.5 GB. The
-test therefore needs at least 4 GB of free memory, and it runs six jobs at once with
-24 GB free on 8 cores. Start nothing else beside it.
+`signoff/`. One pytest case runs the model at tt in a copy of the tree with no `build/`
+folder, which draws, extracts and simulates in about half a minute. Each whole-macro
+ngspice run holds about 3.2 GB, so the number of jobs (`JOBS`) is the smaller of the core
+count and the free memory divided by 3.5 GB. The test therefore needs at least 4 GB of
+free memory, and it runs six jobs at once with 24 GB free on 8 cores. Start nothing else
+beside it.
 
 The `.ci/run` of 2026-12-25 (commit cab627f) on 8 cores and 24 GB took 30.7 minutes and
 174.7 CPU-minutes (172.5 user, 2.2 system). The run of 17aff30, whose model still ran a chain
@@ -305,8 +310,8 @@ host may launch the next access's inputs from registers clocked by that same edg
 | `make macro CORNER=ss TEMP=-40 VDD=1.62` | the checkerboard run at one corner (default tt) |
 | `make inverse CORNER=...` | the same with the inverse pattern, recorded in `runs/` |
 | `make snm VDD=1.62` | hold, read and write butterflies and SNM at tt, plotted into `doc/snm_butterfly.png` |
-| `make tables` | nfet_01v8 and pfet_01v8 sweeps into gm/ID, delay and sigma(Vt) tables in `build/tables/` |
-| `make size` | picks the bitcell, sense amplifier and SAEN chain sizes and checks that the netlists carry them |
+| `make tables` | nfet_01v8 and pfet_01v8 sweeps into gm/ID, delay and sigma(Vt) tables in `build/tables/`, rerun when `maysram16/tables.py` changes (`make -B tables` forces it) |
+| `make size` | builds the tables if needed, then picks the bitcell, sense amplifier and SAEN chain sizes and checks that the netlists carry them |
 | `make netlists` | rewrites the generated decoder, top level and whole-macro benches |
 | `make extract` | draws the blocks and extracts the column and bitcell into `build/extracted/` |
 | `make model CORNER=ss TEMP=-40` | the read-failure model at one corner on the extraction, against the column read (`ROWS` sets the row count) |
@@ -318,6 +323,12 @@ host may launch the next access's inputs from registers clocked by that same edg
 
 CORNER takes a process name (tt, ss, ff, sf, fs) or a corner name of the
 configuration (tt, ss_cold, ff_hot, sf_hot, fs_cold).
+
+Every target that simulates first builds what its benches read, so each one works on a
+fresh clone: the layout, the controller netlist for the whole-macro benches, the extraction
+for the model and the scaled wiring of the crossings, and the device tables for `make size`.
+`tests/test_fresh_clone.py` dry-runs every target in a copy of the tree with no `build/`
+folder and fails if a simulation comes before any of these steps.
 
 ## Sources
 
