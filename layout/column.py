@@ -5,19 +5,19 @@ import os
 
 import gdstk
 
-from . import array, bitcell, periphery, senseamp
+from . import array, bitcell, readout, senseamp, writer
 from . import floorplan as fp
 from .tech import label, rect, via_stack
 
 # Stack, bottom to top
 READOUT_Y = 0.0
-SENSEAMP_Y = READOUT_Y + periphery.READOUT_HEIGHT
+SENSEAMP_Y = READOUT_Y + readout.HEIGHT
 WRITER_Y = SENSEAMP_Y + senseamp.HEIGHT
-ARRAY_Y = WRITER_Y + periphery.WRITER_HEIGHT
+ARRAY_Y = WRITER_Y + writer.HEIGHT
 HEIGHT = round(ARRAY_Y + array.ARRAY_HEIGHT, 3)
 
 # Through routes
-D_TOP = WRITER_Y + periphery.WRITER_D_Y
+D_TOP = WRITER_Y + writer.D_Y
 PRE_B_BOTTOM = SENSEAMP_Y + senseamp.PRE_B_Y
 PRE_B_TOP = ARRAY_Y + array.PRE_B_Y
 
@@ -37,9 +37,9 @@ def unlabelled(cell, name):
 def draw(library):
     """Add the column and its blocks to the library and return the column."""
     blocks = [
-        (periphery.draw_readout(library), READOUT_Y),
+        (readout.draw_readout(library), READOUT_Y),
         (senseamp.draw(library), SENSEAMP_Y),
-        (periphery.draw_writer(library), WRITER_Y),
+        (writer.draw_writer(library), WRITER_Y),
         (array.draw(library), ARRAY_Y),
     ]
     column = library.new_cell("column")
@@ -62,9 +62,9 @@ def draw(library):
     for row, y in enumerate(array.WL_Y):
         label(column, "met2", f"WL{row}", fp.PITCH / 2, ARRAY_Y + y)
     label(column, "met2", "DWL", fp.PITCH / 2, ARRAY_Y + array.DWL_Y)
-    label(column, "met2", "DWLE", fp.PITCH / 2, READOUT_Y + periphery.READOUT_DWLE_Y)
-    label(column, "met2", "RISO_B", fp.PITCH / 2, READOUT_Y + periphery.READOUT_RISO_B_Y)
-    label(column, "met2", "WEN", fp.PITCH / 2, WRITER_Y + periphery.WRITER_WEN_Y)
+    label(column, "met2", "DWLE", fp.PITCH / 2, READOUT_Y + readout.DWLE_Y)
+    label(column, "met2", "RISO_B", fp.PITCH / 2, READOUT_Y + readout.RISO_B_Y)
+    label(column, "met2", "WEN", fp.PITCH / 2, WRITER_Y + writer.WEN_Y)
     label(column, "met4", "PRE_B", fp.VDD_X, (PRE_B_BOTTOM + PRE_B_TOP) / 2)
     label(column, "met3", "D", fp.D_X, 0.2)
     label(column, "met1", "Q", fp.Q_X, 0.1)
