@@ -19,7 +19,7 @@ corner_fs := fs_cold
 CORNER_NAME = $(or $(corner_$(CORNER)),$(CORNER))
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all build ctrl gds plot column netlists check-netlists tables size macro inverse snm extract model logic flow crossings test clean
+.PHONY: all build ctrl gds plot column netlists check-netlists tables size macro inverse snm extract model power-breakdown logic flow crossings test clean
 
 all: build
 
@@ -118,6 +118,10 @@ extract: gds
 model: extract
 	$(PYTHON) -m maysram16.model --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) \
 	  --rows $(or $(ROWS),16) --work build/model/$(CORNER_NAME)
+
+# VDD energy of the power bench split by function, into runs/power_breakdown.md
+power-breakdown: $(MACRO_INPUTS)
+	$(PYTHON) -m maysram16.power_breakdown --corner $(CORNER_NAME)
 
 # controller bench and reset test in Icarus
 logic:

@@ -315,6 +315,7 @@ host may launch the next access's inputs from registers clocked by that same edg
 | `make netlists` | rewrites the generated decoder, top level and whole-macro benches |
 | `make extract` | draws the blocks and extracts the column and bitcell into `build/extracted/` |
 | `make model CORNER=ss TEMP=-40` | the read-failure model at one corner on the extraction, against the column read (`ROWS` sets the row count) |
+| `make power-breakdown CORNER=...` | the power bench on the extracted column, its VDD energy split by function into `runs/power_breakdown.md` (outside CI) |
 | `make logic` | the controller's self-checking Icarus bench and reset test |
 | `make flow` | the controller through the stock OpenROAD flow, timed at its slow and fast corners |
 | `make waves CORNER=...` | one column read with its waveforms, plotted into `doc/read_waves.png` |
