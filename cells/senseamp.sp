@@ -4,22 +4,23 @@
 
 * read isolation
 * PMOS passes the near-VDD bitlines at full gate drive and cuts them off before the tail fires
-XISL BL ISO_B OUT VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XISR BLB ISO_B OUTB VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XISL BL ISO_B OUT VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XISR BLB ISO_B OUTB VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * cross-coupled NMOS pair
-* 2 um2 and L 0.5 give 2.8 mV sigma(Vt) each, geometry factor included
-XN1 OUT OUTB TAIL VSS sky130_fd_pr__nfet_01v8 W=4.0 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2 OUTB OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=4.0 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1 um2 at L 0.5, drawn as two 1.0 um fingers: the pair sets the offset, about 7 mV extracted
+XN1 OUT OUTB TAIL VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 OUTB OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled PMOS pair
-* 2 um2 gives 4.1 mV each; L 1.0 lowers gm_p/gm_n, so the pair adds less to the offset
-XP1 OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um2 at L 1.0: low gm_p/gm_n, so the pair adds little to the offset, and its gate loads
+* the SA nodes that switch in every read
+XP1 OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail switch
 * wide enough that the pair, not the tail, sets the regeneration current
-XTAIL TAIL SAEN VSS VSS sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTAIL TAIL SAEN VSS VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * node precharge and equaliser
 * keeps both nodes at VDD through writes and precharge, so the output latch holds;

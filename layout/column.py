@@ -7,7 +7,7 @@ import gdstk
 
 from . import array, bitcell, readout, senseamp, writer
 from . import floorplan as fp
-from .tech import label, rect, via_stack
+from .tech import label, rect
 
 # Stack, bottom to top
 READOUT_Y = 0.0
@@ -16,15 +16,9 @@ WRITER_Y = SENSEAMP_Y + senseamp.HEIGHT
 ARRAY_Y = WRITER_Y + writer.HEIGHT
 HEIGHT = round(ARRAY_Y + array.ARRAY_HEIGHT, 3)
 
-# Through routes
+# D runs in metal 4 from the bottom edge up to the writer's landing
 D_TOP = WRITER_Y + writer.D_Y
-PRE_B_BOTTOM = SENSEAMP_Y + senseamp.PRE_B_Y
-PRE_B_TOP = ARRAY_Y + array.PRE_B_Y
-
-# PRE_B runs in metal 4 on the centre line, over the VDD strip, so that it couples into BL
-# and BLB alike and is shielded from the substrate; a bar at each end reaches the
-# landing at PRE_B_X and stands out as far on the other side
-PRE_B_BAR = (fp.PRE_B_X - fp.THROUGH_HALF, fp.PITCH - fp.PRE_B_X + fp.THROUGH_HALF)
+PRE_B_Y = SENSEAMP_Y + senseamp.PRE_B_Y
 
 
 def unlabelled(cell, name):
@@ -50,13 +44,8 @@ def draw(library):
         library.add(placed)
         column.add(gdstk.Reference(placed, (0, y)))
 
-    # Draw the through routes
-    rect(column, "met3", fp.D_X - fp.THROUGH_HALF, 0, fp.D_X + fp.THROUGH_HALF, D_TOP)
-    rect(column, "met4", fp.VDD_X - fp.THROUGH_HALF, PRE_B_BOTTOM,
-         fp.VDD_X + fp.THROUGH_HALF, PRE_B_TOP)
-    for y in (PRE_B_BOTTOM, PRE_B_TOP):
-        rect(column, "met4", PRE_B_BAR[0], y - fp.THROUGH_HALF, PRE_B_BAR[1], y + fp.THROUGH_HALF)
-        via_stack(column, fp.PRE_B_X, y, "met3", "met4")
+    # Draw the D route
+    rect(column, "met4", fp.D_X - fp.THROUGH_HALF, 0, fp.D_X + fp.THROUGH_HALF, D_TOP)
 
     # Label the ports
     for row, y in enumerate(array.WL_Y):
@@ -65,8 +54,8 @@ def draw(library):
     label(column, "met2", "DWLE", fp.PITCH / 2, READOUT_Y + readout.DWLE_Y)
     label(column, "met2", "RISO_B", fp.PITCH / 2, READOUT_Y + readout.RISO_B_Y)
     label(column, "met2", "WEN", fp.PITCH / 2, WRITER_Y + writer.WEN_Y)
-    label(column, "met4", "PRE_B", fp.VDD_X, (PRE_B_BOTTOM + PRE_B_TOP) / 2)
-    label(column, "met3", "D", fp.D_X, 0.2)
+    label(column, "met2", "PRE_B", fp.PITCH / 2, PRE_B_Y)
+    label(column, "met4", "D", fp.D_X, 0.2)
     label(column, "met1", "Q", fp.Q_X, 0.1)
     label(column, "met3", "VDD", fp.VDD_X, HEIGHT / 2)
     label(column, "met1", "VSS", 0.0, HEIGHT / 2)

@@ -120,7 +120,7 @@ COLUMN_PITCH = L + tech.SD_LENGTH
 END = tech.DIFF_ENCLOSE_END + tech.CONTACT / 2
 LANE_PITCH = 0.5
 JOG_PITCH = 0.55
-STEP_SD = 0.325
+STEP_SD = 0.33
 LANE_CLEAR = 0.34
 TAP = 0.29
 TAP_SPACE = 0.27
@@ -128,24 +128,26 @@ TAP_SPACE = 0.27
 
 
 
-def strip(cell, x0, edge, widths, away, wide=None):
+def strip(cell, x0, edge, widths, away, wide=None, lengths=None):
     """Devices in one diff run with a gate per width, stepping where widths differ.
 
     The run hangs from edge (the side that faces the gap) and grows by away (+1
     up, -1 down). Where the width steps, the shared column opens to STEP_SD so
     that the taller diff can pass its gate by 0.25 and still clear the shorter
-    gate's poly by 0.075; wide lists those columns for a run that must line up.
+    gate's poly by 0.08, with every edge on the grid; wide lists those columns
+    for a run that must line up.
     """
     count = len(widths)
+    lengths = lengths or [L] * count
     if wide is None:
         wide = {k for k in range(1, count) if widths[k - 1] != widths[k]}
     columns, gates = [x0 + END], []
     offset = tech.CONTACT / 2 + tech.GATE_TO_CONTACT
     for k in range(count):
         left = columns[k] + (STEP_SD / 2 if k in wide else offset)
-        gates.append((left, left + L))
+        gates.append((left, left + lengths[k]))
         half = STEP_SD / 2 if k + 1 in wide else offset
-        columns.append(left + L + half)
+        columns.append(left + lengths[k] + half)
     for k, width in enumerate(widths):
         gate = gates[k]
         shorter_left = k > 0 and widths[k - 1] < width

@@ -22,9 +22,11 @@ READ_SNM_SPEC = 0.140
 # Require 10% over the spec, because the tables hold the pass gate's source at its bulk.
 READ_SNM_PICK = 1.1 * READ_SNM_SPEC
 
-OFFSET_BUDGET = 6e-3
+# Budget the table offset at its worst gm ratio (fs_cold) at 9 mV. The pair then lands near
+# 7 mV at tt, which leaves the split's 10 sigma and cuts the SA nodes' load by half.
+OFFSET_BUDGET = 9e-3
 OFFSET_LIMIT = 10e-3
-PAIR_AREA_MIN = 2.0
+PAIR_AREA_MIN = 1.0
 SA_NMOS_L_MIN = 0.5
 
 SPLIT_MIN = 0.150
