@@ -50,8 +50,7 @@ MACRO_INPUTS := $(GDS) $(CTRL_DIR)/ctrl.sp
 
 # plot of the drawn column, with zooms on the bitcell rows near the top and on the senseamp
 plot: gds
-	$(PYTHON) -m layout.plot --gds build/gds/column.gds --out doc/column_layout.png \
-	  --bitcell -0.3 69.2 4.8 73.4 --senseamp -0.3 26.4 4.8 41.2
+	$(PYTHON) -m layout.plot --gds build/gds/column.gds --out doc/column_layout.png
 
 # draw, then DRC, LVS, extraction and the blocks' own rows
 column: gds

@@ -37,10 +37,10 @@ Vwl15 wl15 0 {row*vdd}
 .ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
 
 * bitline source
-* one ramp from VDD down to 0.2 VDD in 0.4 ns, near the read's own rate, so the SA node
-* lags behind the isolation device as in a read; 50 ohm keeps the drop under the read
+* one ramp from VDD down to 0.2 VDD in 0.2 ns, near the read's own rate, so the SA node
+* lags behind the isolation device as in a read; 50 ohm keeps the drop under the ramp's
 * current near 10 mV
-Vbl blsrc 0 pwl(0 {vdd} 1n {vdd} 1.4n {0.2*vdd} 2n {0.2*vdd})
+Vbl blsrc 0 pwl(0 {vdd} 1n {vdd} 1.2n {0.2*vdd} 2n {0.2*vdd})
 Rbl blsrc xcol.bl 50
 
 * BLB holder
@@ -60,7 +60,7 @@ save v(xcol.bl) i(vbl) v(xcol.blb)
 
 * isolation on, every row off; each run starts from its own operating point, so the SA
 * tail node sits where a read finds it
-tran 5p 1.45n 0 5p
+tran 5p 1.25n 0 5p
 * leakage before the holder lets BLB go
 meas tran bitline_idle avg i(vbl) from=0.1n to=0.35n
 let leak_ua = -bitline_idle*1e6
@@ -70,14 +70,14 @@ wrdata model_column_isolation_on.dat v(xcol.bl) i(vbl) v(xcol.blb)
 * isolation off, the bitline alone
 alterparam riso = 1
 reset
-tran 5p 1.45n 0 5p
+tran 5p 1.25n 0 5p
 wrdata model_column_bitline_alone.dat v(xcol.bl) i(vbl) v(xcol.blb)
 
 * isolation on, row 15 reading its 0
 alterparam riso = 0
 alterparam row = 1
 reset
-tran 5p 1.45n 0 5p
+tran 5p 1.25n 0 5p
 wrdata model_column_row_on.dat v(xcol.bl) i(vbl) v(xcol.blb)
 .endc
 .end

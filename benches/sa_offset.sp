@@ -9,7 +9,7 @@ Vbench vbench 0 {vdd}
 * bitlines
 * 12 fF each, the column's bitline alone as the column block deck measures it with the
 * isolation off (12.1 fF at tt, schematic); the isolation devices and SA nodes, the rest of
-* the 32 fF that a read discharges, are the senseamp's own. The split is set at the sources
+* the 20 fF that a read discharges, are the senseamp's own. The split is set at the sources
 Vbl bl_src 0 {vdd}
 Vblb blb_src 0 {vdd-dv}
 Rbl bl_src bl 2k

@@ -35,7 +35,7 @@ XDPL VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 p
 XDPR VDD DWL VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
 
 * SAEN chain
-* two stages: the cell drives 96 to 200 uA into about 30 fF, so the split builds within tens of ps
+* two stages: the cell drives 96 to 200 uA into about 20 fF, so the split builds within tens of ps
 * the array straps DWLE to DWL beyond the last column, so the first stage adds to the dummy row's load
 XSCN1 SC1 DWLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSCP1 SC1 DWLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -8,7 +8,7 @@ XISL BL ISO_B OUT VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 
 XISR BLB ISO_B OUTB VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * cross-coupled NMOS pair
-* 1 um2 at L 0.5, drawn as two 1.0 um fingers: the pair sets the offset, about 7 mV extracted
+* 1 um2 at L 0.5, drawn as two 1.0 um fingers: the pair sets the offset, 6.3 mV extracted at tt
 XN1 OUT OUTB TAIL VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2 OUTB OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

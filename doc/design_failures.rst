@@ -134,10 +134,52 @@ signoff/maysram16.toml power --corner tt`` on 2026-12-24:
 
 Cause: the wordline stays on through P0 and P1 in reads as in writes, so
 every cycle swings one bitline of each column through the whole supply, and
-the SA nodes, PRE_B, D and the SAEN chain switch every cycle on top. What is
-left is a self-timed wordline cut after SAEN (a change to the plan, which
-must be reviewed first) or a denser SA and readout layout with less wire.
-The row stays unmet and pending with its figure.
+the SA nodes, PRE_B, D and the SAEN chain switch every cycle on top, on
+wiring drawn long and devices sized before their loads were known.
+
+Fix: the power bench's VDD energy was first split by function on the
+extracted column (``make power-breakdown``, ``runs/power_breakdown.md``).
+The SA, the bitline precharge, the SAEN chain and the PRE_B line driver took
+two thirds of it. The column periphery was then redrawn: the bitline
+precharge and equaliser moved beside the senseamp, so PRE_B crosses each
+column once as a metal-2 row line (1.7 fF a column, 8.4 fF before); the SA
+pair went from 4.0/0.5 to 2.0/0.5 with the PMOS pair at 1.0/1.0; the
+periphery is stacked so that the bitline ends at the last cell; the readout
+shrank from 26.9 to 15.9 um with SA-node wires of about 2.6 um; and the
+SAEN chain, isolation gate, output latch, Q buffer and write driver were
+sized to their own loads. An intermediate state of the redraw, with the
+readout still 22.2 um tall, gave 240.4 uW (``make power-breakdown`` at tt,
+2026-12-25); the README gives the figure of the landed design.
+
+Systematic offset of the redrawn senseamp (sa_offset, extracted)
+-----------------------------------------------------------------
+
+The first redraw of the senseamp at the new sizes gave a sigma of 8.15 mV
+but a mean offset of about -33 mV over the 50 samples at tt (``signoff sim
+signoff/senseamp.toml sa_offset --corner tt``), which sigma alone does not
+show. The extraction had ISO_B coupling 0.67 fF into OUT and 0.34 fF into
+OUTB, because its metal-1 track ran on the OUT side, and SAEN coupling
+0.20 fF into OUTB and 0.01 fF into OUT, from a single comb contact under
+OUTB. The A B B A pair row also gave OUT two unshared end drains (0.57 um2)
+against OUTB's one shared middle drain (0.28 um2), which alone is worth
+about -12 mV.
+
+Fix: ISO_B rises to metal 2 just above the edge band and splits into two
+mirrored tracks to its centre-line contact, the SAEN comb is contacted at
+both mirror positions, a short metal-1 spur evens the one coupling that the
+pair's gate bridges cannot mirror, the pair's middle drain is drawn as long
+as its two end drains together, and the row ends carry dummy poly again. The
+same run then gave a mean of +0.35 mV and a sigma of 6.29 mV.
+
+Precharge release without the WLEN delay stages (access bench)
+--------------------------------------------------------------
+
+With PRE_B down to a row line, the four L 0.3 um delay stages on WLEN and
+RDEN were removed. ``signoff sim signoff/maysram16.toml access`` on
+2026-12-25 then gave a precharge release of -0.008 to +0.003 ns over the
+three points of tt, and -0.023 and -0.016 ns at the two points of ff_hot
+that were run to the end: the rows still rise before PRE_B reaches 90% at
+the far column. Two of the four stages are kept on each line.
 
 Model split 25% off the transistors (model bench, tt)
 -----------------------------------------------------
@@ -167,6 +209,13 @@ while the row rises. ``signoff sim signoff/maysram16.toml model`` at each corner
 (2026-12-24, extracted column) then gives the split within 11% of the
 transistors: 6.9% at tt, 5.7% at ss_cold, 0.9% at fs_cold, 10.7% at ff_hot and
 9.9% at sf_hot.
+
+The redrawn column reads about twice as fast, since its C_eff fell from about
+32 to 20 fF, and the 0.4 ns ramp again let the SA node follow the bitline. The
+model then read 20.9% low at tt (716 mV against 906 mV, ``signoff sim
+signoff/maysram16.toml model --corner tt``, 2026-12-25). The ramp now falls
+in 0.2 ns, the read's own rate at tt, and the same run gives 807 mV, 10.9%
+low.
 
 Controller flow that would not route or time (flow bench)
 ---------------------------------------------------------

@@ -8,8 +8,10 @@ any design work. A second reading of the plan raised two cases (I1, I2). Its
 fix for I2 changed the controller, so the changed plan was reviewed again by
 one reviewer who worked concrete cases through it (C1 to C6). A reading of the
 landed schematic macro found R11 to R14, and a review of the layout plan and
-the remaining work found R15 to R19. Every row below names the bench, run or
-test that now covers it, or says why none does yet.
+the remaining work found R15 to R19. A review of the plan for the column
+redraw and the controller rework that follows it found R20 to R23. Every row
+below names the bench, run or test that now covers it, or says why none does
+yet.
 
 Severities: *function* breaks a write or read; *binding* breaks a binding row;
 *check* weakens a check; *minor* costs margin only.
@@ -266,6 +268,54 @@ Severities: *function* breaks a write or read; *binding* breaks a binding row;
        ``sa_pair_typed_minimum`` (pair at 0.42/0.15) drops it to 5.5 at
        fs_cold (``signoff sim`` of the model bench on a patched copy,
        2026-12-24)
+   * - R20
+     - Flow slack at ss_n40C_1v60 with a 5% derate, for a controller whose
+       phase register enables 21 falling-edge input flip-flops. The enable
+       path (clock buffer, phase flip-flop, buf_8 into 21 mux selects, mux)
+       comes to about 3.06 ns derated against 2.49 ns at the falling edge,
+       and the SDC makes inputs arrive at the capture edge itself.
+     - binding
+     - The enable becomes a falling-edge flip-flop with a whole period to
+       the mux, and the SDC times the inputs against a clock at the access
+       rate. This belongs to the controller rework that follows the column
+       redraw, and is not built yet.
+     - not yet covered: flow_slack_slow stays in ``signoff/pending`` until
+       the controller is reworked
+   * - R21
+     - Every ``signoff run`` after the column redraw. The layout fault cut
+       the PRE_B route down the column, which the redraw removes, so its
+       patch no longer applied; the SA faults pinned the pair's old sizes.
+     - check
+     - Each fault is re-aimed at the redrawn design as a slip a designer
+       could make: the writer's PRE_B stub drawn from its own edge instead
+       of from the senseamp's row line (LVS), the pair drawn and typed as
+       0.42/0.15 fingers (sa_offset_sigma), and both NMOS of the pair typed
+       at minimum size in the schematic (the model's margin at fs_cold).
+     - the ``[[fault]]`` entries of ``signoff/column.toml``,
+       ``signoff/senseamp.toml`` and ``signoff/maysram16.toml`` under
+       ``signoff run``, each caught
+   * - R22
+     - Power at tt on the extracted column. The levers as listed save about
+       80 uW by hand, so 335 uW lands near 240 to 270 uW, at the edge of the
+       250 uW aim; the write driver's share was overstated, and a wordline
+       cut after SAEN saves at most about 4 uW.
+     - binding
+     - The power bench's energy is split by function on the extracted
+       column before the redraw (``make power-breakdown``), the SA pair is
+       sized to about 7 mV, and the L 0.3 delay stages on WLEN and RDEN go
+       only as far as the precharge release allows (two of four stay, see
+       the design failures).
+     - the power row at tt with ``runs/power_breakdown.md``;
+       sa_offset_sigma and precharge_release at every corner
+   * - R23
+     - CI time. A reset synchroniser would delay the first P0 by two CLK4
+       edges, some 6 to 11 CPU-minutes on the access bench's seven runs,
+       against a thin margin under the 200 CPU-minute aim.
+     - minor
+     - With the synchroniser, which comes with the controller rework, the
+       access bench is to start at its first read with its words set by
+       ``.ic``. CI's wall and CPU time are recorded at each landing.
+     - CI time in the README at each landing
    * - L1
      - Loading the sa_offset bench with C_eff (about 32 fF) would count the
        isolation devices and SA nodes twice, since the bench holds the

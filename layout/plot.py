@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Polygon  # noqa: E402
 
+from layout import column  # noqa: E402
 from layout.tech import LAYER  # noqa: E402
 
 STYLE = [
@@ -52,9 +53,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", type=Path, default=Path("build/gds/column.gds"))
     parser.add_argument("--out", type=Path, default=Path("doc/column_layout.png"))
-    parser.add_argument("--bitcell", nargs=4, type=float, metavar=("X0", "Y0", "X1", "Y1"), required=True)
-    parser.add_argument("--senseamp", nargs=4, type=float, metavar=("X0", "Y0", "X1", "Y1"), required=True)
+    parser.add_argument("--bitcell", nargs=4, type=float, metavar=("X0", "Y0", "X1", "Y1"),
+                        help="zoom window, default the top rows of the array")
+    parser.add_argument("--senseamp", nargs=4, type=float, metavar=("X0", "Y0", "X1", "Y1"),
+                        help="zoom window, default the senseamp and the writer above it")
     args = parser.parse_args()
+
+    # Place the zooms from the column's own stack unless asked otherwise
+    if args.bitcell is None:
+        args.bitcell = [-0.3, column.HEIGHT - 4.6, 4.8, column.HEIGHT + 0.2]
+    if args.senseamp is None:
+        args.senseamp = [-0.3, column.SENSEAMP_Y - 0.3, 4.8, column.ARRAY_Y + 0.3]
 
     # Read the drawn column
     library = gdstk.read_gds(str(args.gds))
@@ -70,7 +79,7 @@ def main():
     grid = figure.add_gridspec(2, 2, width_ratios=[1, 2.2])
     draw(figure.add_subplot(grid[:, 0]), shapes, (x0, y0, x1, y1), "column")
     draw(figure.add_subplot(grid[0, 1]), shapes, args.bitcell, "bitcell")
-    draw(figure.add_subplot(grid[1, 1]), shapes, args.senseamp, "sense amplifier")
+    draw(figure.add_subplot(grid[1, 1]), shapes, args.senseamp, "sense amplifier and writer")
     handles = [plt.Rectangle((0, 0), 1, 1, facecolor=colour, alpha=alpha) for _, colour, alpha in STYLE]
     figure.legend(handles, [name for name, _, _ in STYLE], loc="lower center", ncol=len(STYLE), fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))

@@ -26,7 +26,7 @@ WORD_BITS = 16
 MARGIN_TARGET = 10
 
 # Bitline ramp of benches/model_column.sp, start and end, in seconds, in each of its runs
-RAMP = (1.0e-9, 1.4e-9)
+RAMP = (1.0e-9, 1.2e-9)
 COLUMN_RUNS = ("isolation_on", "bitline_alone", "row_on")
 # Swings below 20 mV are left out, where the charge over the swing divides two small numbers
 GRID_TOP = 0.02
@@ -259,7 +259,8 @@ def ramp_curves(tables, vdd, leak=0.0):
         if data.shape[1] != 4:
             raise ModelError(f"the column run {name} gives {data.shape[1]} columns, expected time, BL, its current and BLB")
         time, voltage, current, other = data[:, 0], data[:, 1], -data[:, 2], data[:, 3]
-        inside = (time >= RAMP[0]) & (time <= RAMP[1])
+        # allow for time stamps a rounding error off the ramp's corners
+        inside = (time >= RAMP[0] - 1e-13) & (time <= RAMP[1] + 1e-13)
         if inside.sum() < 20:
             raise ModelError(f"ramp {name} holds {inside.sum()} points from {RAMP[0]} to {RAMP[1]}")
         t, v, i, w = time[inside], voltage[inside], current[inside], other[inside]

@@ -61,17 +61,17 @@ def decoder():
              ""]
 
     lines += ["* PRE_B line driver",
-              "* about 40 um of precharge PMOS gate (six 0.42 um devices a column) and, as drawn, 8.4 fF of",
-              "* metal-4 wire in each of the 16 columns;",
+              "* about 40 um of precharge PMOS gate (six 0.42 um devices a column) and 1.7 fF of metal-2",
+              "* row line in each of the 16 columns;",
               "* it must release the far column before any wordline starts to rise, which comes one line",
               "* driver and one row later"]
     lines += line_driver("LPRE", "PRE_BC", "PRE_B", (2.0, 4.0), (8.0, 16.0))
     lines += ["", "* WLEN and RDEN line drivers",
               "* identical drivers and loads, so the dummy row leaves with the selected row at every corner",
-              "* four extra stages hold the rows back until PRE_B has released the far column"]
+              "* two extra stages hold the rows back until PRE_B has released the far column"]
     for name in ("WLEN", "RDEN"):
         node = f"{name}C"
-        for stage in range(1, 5):
+        for stage in range(1, 3):
             lines += inverter(f"L{name}D{stage}", node, f"L{name}_D{stage}", 0.42, 0.84, 0.3)
             node = f"L{name}_D{stage}"
         lines += line_driver(f"L{name}", node, name, (0.42, 0.84), (1.5, 3.0))

@@ -211,8 +211,8 @@ def test_model_run_from_an_empty_build(tmp_path):
         assert str(tree / "build" / "extracted" / f"{name}.spice") in log
     assert "extracted netlists" in log and "schematic netlists" not in log
 
-    # The extracted column gives about 28 fF at tt and the schematic about 16 fF
+    # The extracted column gives about 20 fF at tt and the schematic about 11 fF
     c_eff = float(re.search(r"C_eff, charge / swing\s+(\S+) fF", log)[1])
-    assert c_eff > 22, f"C_eff {c_eff} fF is the schematic's, not the extraction's"
+    assert c_eff > 15, f"C_eff {c_eff} fF is the schematic's, not the extraction's"
     error = float(re.search(r"(?m)^split_error_pct = (\S+)$", log)[1])
     assert error <= 15, f"split error {error}% at tt is over the 15% of model_split"

@@ -140,7 +140,11 @@ def synthetic_ramps(capacitance=30e-15, read=100e-6, vdd=1.8, step=5e-12, follow
     voltage = np.full(len(time), vdd)
     fall = time >= start
     voltage[fall] = vdd - (vdd - low) * np.minimum(time[fall] - start, end - start) / (end - start)
-    rate = np.gradient(voltage, time)
+    # the ramp's slope, carried by the samples at both of its corners so that the
+    # trapezoid over the ramp gives the exact charge, as the simulator's own
+    # integration does
+    corners = (time >= start - 1e-13) & (time <= end + 1e-13)
+    rate = np.where(corners, -(vdd - low) / (end - start), 0.0)
     tables = {}
     for name, load, sink in (("isolation_on", capacitance, 0.0), ("bitline_alone", bitline, 0.0),
                              ("row_on", capacitance, read)):

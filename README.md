@@ -114,27 +114,32 @@ self-biased blocks therefore have no block to apply to.
 The bitcell, the senseamp and the column are drawn by one gdstk script (`layout/`, `make gds`)
 and judged by `make column`: DRC with Magic and the kit's KLayout deck, netgen LVS and a
 capacitance-only extraction, all run by `signoff run` on `signoff/bitcell.toml`,
-`signoff/senseamp.toml` and `signoff/column.toml`. The column holds 16 bitcells in mirrored
-rows that share contacts, a dummy row on DWL, the precharge and equaliser, the isolation
-pair, the sense amplifier with its SAEN chain, the output latch and Q buffer, and the write
-driver. Its pitch is the bitcell's width, so 16 columns abut into the array; every row line
-crosses it in metal 2 from edge to edge. The layout's wire resistances are estimated in
-`layout/wires.md`. The decoder and the controller are not drawn.
+`signoff/senseamp.toml` and `signoff/column.toml`. The column is stacked from its bottom
+edge: the readout (SAEN chain, isolation gate, tail delay, output latch and Q buffer, 15.86 um),
+the senseamp with the isolation pair and the PRE_B row line (9.45 um), the writer with the
+bitline precharge and equaliser, the write driver and the pass gates (7.8 um), and the array of
+16 bitcells in mirrored rows that share contacts, with the dummy row on DWL (26.075 um). The
+bitlines therefore end at the last cell, and PRE_B crosses each column once. D runs in metal 4
+on the centre line over the VDD strip from the bottom edge to the writer. The column's pitch is
+the bitcell's width, so 16 columns abut into the array; every row line (WL0 to WL15, DWL, DWLE,
+PRE_B, RISO_B, WEN) crosses it in metal 2 from edge to edge. The layout's wire resistances are
+estimated in `layout/wires.md`. The decoder and the controller are not drawn.
 
 | Drawn block | Size | Area |
 |---|---|---|
 | bitcell, at its row pitch in the array | 4.5 x 1.415 um | 6.37 um2 a bit |
-| column: 16 bitcells and the whole column periphery | 4.5 x 79.005 um | 355.5 um2, 22.2 um2 a bit |
+| column: 16 bitcells and the whole column periphery | 4.5 x 59.185 um | 266.3 um2, 16.6 um2 a bit |
 
-signoff's LVS check reports each cell's bounding box, which includes layers that reach
-past the abutment pitch: 4.78 x 79.005 um (377.6 um2) for the column and 4.78 x 2.035 um
-(9.73 um2) for the bitcell drawn alone.
+signoff's LVS check reports each cell's bounding box, which includes the VSS rails that reach
+past the abutment pitch: 4.78 x 59.185 um (282.9 um2, `column.area_um2`) for the column and
+4.78 x 2.035 um (9.73 um2) for the bitcell drawn alone. Before the periphery was redrawn the
+column was 4.78 x 79.005 um (377.6 um2).
 
 The kit's 1 kB OpenRAM macro (sky130_sram_1kbyte_1rw1r_32x256_8, 479.78 x 397.5 um in its
-LEF) takes 23.3 um2 a bit, with its decoder and control; the column's 22.2 um2 a bit leaves
+LEF) takes 23.3 um2 a bit, with its decoder and control; the column's 16.6 um2 a bit leaves
 out maysram16's decoder and controller.
 
-![Drawn column, with zooms on the bitcell and the sense amplifier](doc/column_layout.png)
+![Drawn column, with zooms on the top bitcell rows and on the sense amplifier and writer](doc/column_layout.png)
 
 `make plot` draws that picture from the GDS.
 

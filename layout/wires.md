@@ -9,16 +9,15 @@ and metal 4 0.047 ohm/sq. Contacts and vias are left out.
 | Wire | Layer, width | Drawn length | Resistance |
 |---|---|---|---|
 | WL0 to WL15, DWL, across 16 columns | metal 2, 0.2 um | 72 um (4.5 um a column) | 45 ohm (2.8 ohm a column) |
-| DWLE, RISO_B, WEN, across 16 columns | metal 2, 0.2 um | 72 um | 45 ohm |
+| DWLE, RISO_B, WEN, PRE_B, across 16 columns | metal 2, 0.2 um | 72 um | 45 ohm |
 | Pass-gate poly stub, strap contact to gate | poly, 0.15 um | 0.66 um | 0.21 kohm |
-| BL, BLB, precharge to the isolation devices | metal 1, 0.2 um | 42.3 um | 26 ohm (24 ohm from the far cell) |
-| PRE_B, senseamp landing to the precharge landing, on the centre line over the VDD strip | metal 4, 0.3 um | 42.2 um | 6.6 ohm |
-| D, column edge to the writer's landing | metal 3, 0.3 um | 44.7 um | 7.0 ohm |
-| VDD strip | metal 3, 0.6 um | 79.0 um | 6.2 ohm |
-| VSS rail, each side | metal 1, 0.28 um | 79.0 um | 35 ohm |
+| BL, BLB, isolation devices to the far cell | metal 1, 0.2 um | 35.5 um | 22 ohm |
+| D, column edge to the writer's landing, on the centre line over the VDD strip | metal 4, 0.3 um | 30.1 um | 4.7 ohm |
+| VDD strip | metal 3, 0.6 um | 59.2 um | 4.6 ohm |
+| VSS rail, each side | metal 1, 0.28 um | 59.2 um | 26 ohm |
 
 The largest time constant is the wordline's: 45 ohm into about 16 columns of two pass
 gates and 0.5 um of strap each, some 25 fF, gives about 1 ps, against the 0.15 ns
 edges of the row drivers. A wordline drawn in poly across the same 72 um would be
 about 23 kohm, some 0.6 ns, which the capacitance-only extraction would not show.
-The bitline's 26 ohm into the 32 fF that a read discharges is under 1 ps.
+The bitline's 22 ohm into the 20 fF that a read discharges is under 1 ps.
