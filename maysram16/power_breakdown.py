@@ -725,6 +725,7 @@ def write_markdown(path, result, corner, conditions, check, reused=None):
     origin = f" The deck was taken from the earlier signoff run in {reused}." if reused else ""
     lines = [
         "# Supply power breakdown", "",
+        "Written by `make power-breakdown` (maysram16/power_breakdown.py); rerun it rather than edit this file.", "",
         f"The power bench was run on {datetime.date.today().isoformat()} at commit {git_revision()}, at {corner}"
         f" ({vdd} V, {temp} C), with an ammeter on every group's VDD terminals.{origin} The column is the extracted"
         " layout and the decoder is its schematic. Each group's current from VDD is integrated over the bench's own"
