@@ -169,7 +169,11 @@ mirrored tracks to its centre-line contact, the SAEN comb is contacted at
 both mirror positions, a short metal-1 spur evens the one coupling that the
 pair's gate bridges cannot mirror, the pair's middle drain is drawn as long
 as its two end drains together, and the row ends carry dummy poly again. The
-same run then gave a mean of +0.35 mV and a sigma of 6.29 mV.
+same run then gave a mean of +0.35 mV and a sigma of 6.29 mV. The bottom
+stubs still put ISO_B next to OUT and SAEN next to OUTB, and their residues
+(about 0.05 fF each) cancel only for the bench's own ISO_B and SAEN edges, so
+in the column, whose edges differ, a few mV of systematic offset can remain.
+No bench measures the mean offset in the column.
 
 Precharge release without the WLEN delay stages (access bench)
 --------------------------------------------------------------

@@ -343,7 +343,8 @@ def test_run_written(run):
         line = next(line for line in lines if line.startswith(f"| {about}"))
         assert line.count(datasheet.NOT_IN_RUN) == 4
     assert "model bench is not in the test run" in text
-    assert "| maysram16:spec:power |" in text
+    for key, _ in datasheet.parse_pending(ROOT / "signoff" / "pending"):
+        assert f"| {key} |" in text
 
 
 @pytest.mark.parametrize("log, words", [
