@@ -149,7 +149,8 @@ shrank from 26.9 to 15.9 um with SA-node wires of about 2.6 um; and the
 SAEN chain, isolation gate, output latch, Q buffer and write driver were
 sized to their own loads. An intermediate state of the redraw, with the
 readout still 22.2 um tall, gave 240.4 uW (``make power-breakdown`` at tt,
-2026-12-25); the README gives the figure of the landed design.
+2026-12-25), and the clean-clone CI run of commit 0c88a17 gives 234.5 uW
+with every row that was met before still met.
 
 Systematic offset of the redrawn senseamp (sa_offset, extracted)
 -----------------------------------------------------------------

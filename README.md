@@ -32,11 +32,11 @@ phases.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone of commit cab627f
+Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone of commit 0c88a17
 (the design that this README describes, before these figures were typed in), that is from
-`signoff run` on the four configurations in `signoff/`. The earlier clean-clone runs of
-12d455f, 26b5902, 4705be8 and 17aff30 gave the same figures for every row that they share with it,
-except the model's split, which moved by 0.01 mV at tt and fs_cold. The corners are those of the
+`signoff run` on the four configurations in `signoff/`. That commit holds the redrawn column
+periphery; the figures of the column as first drawn (commit cab627f) are in the git history of
+this file. The corners are those of the
 specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_hot
 (1.62 V, 85 C) and fs_cold (1.62 V, -40 C).
 
@@ -50,20 +50,20 @@ reason. "Bitcell extracted" and "senseamp extracted" are the drawn cells alone.
 |---|---|---|---|---|---|---|---|---|
 | function: checkerboard errors over 256 bits | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | macro |
 | wordline_select: cycles with a wrong row | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | macro |
-| read_access: CLK4 edge to last Q, ns | at most 5.0 (stretch 3.5) | (1.716) | 2.695 at -40 C, 2.585 at 85 C | (1.297) | (2.114) | (2.103) | column extracted | access |
-| split: least of 16 columns at SAEN, mV | at least 100 | 923.7 | 1105.1 | 955.6 | 991.6 | 800.3 | column extracted | access |
-| precharge_release: PRE_B 90% to row 10%, ns | at least 0 | 0.194 | 0.297 | 0.124 | 0.236 | 0.263 | column extracted | access |
+| read_access: CLK4 edge to last Q, ns | at most 5.0 (stretch 3.5) | (1.674) | 2.677 at -40 C, 2.547 at 85 C | (1.253) | (2.049) | (2.060) | column extracted | access |
+| split: least of 16 columns at SAEN, mV | at least 100 | 1211.0 | 1375.4 | 1238.1 | 1239.9 | 1067.3 | column extracted | access |
+| precharge_release: PRE_B 90% to row 10%, ns | at least 0 | 0.134 | 0.205 | 0.083 | 0.156 | 0.186 | column extracted | access |
 | input_hold: wrong read bits, inputs changing 0.1 ns after the edge | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | access |
 | read_snm at 1.62 V, worst of -40 and 85 C, mV | at least 140 | 375.3 | 403.8 | 348.5 | 311.0 | 426.0 | bitcell extracted | snm |
 | write_snm at 1.62 V, worst of -40 and 85 C, mV | at least 300 | 610.4 | 600.7 | 611.6 | 643.0 | 571.7 | bitcell extracted | snm |
 | read_snm_3sigma: mean - 3 sigma, 50 samples, 1.62 V, mV | at least 80 (stretch) | 311.0 | | | | | bitcell extracted | snm |
-| sa_offset_sigma: 50 samples, mV | at most 10 | 4.99 | | | | | senseamp extracted | sa_offset |
+| sa_offset_sigma: 50 samples, mV | at most 10 | 6.33 | | | | | senseamp extracted | sa_offset |
 | column_read_mismatch: read errors over 50 samples | 0 | | 0 | | | 0 | column extracted | column_read |
-| column_split: least split of the far cell's two reads, mV | at least 100 | 662.5 | 768.6 | 696.7 | 722.0 | 549.1 | column extracted | column_read, column configuration |
-| power: VDD alone, alternating read and write, uW | at most 300 | **335.4, not met** | | | | | column extracted | power |
+| column_split: least split of the far cell's two reads, mV | at least 100 | 918.5 | 1147.2 | 859.1 | 1003.1 | 761.9 | column extracted | column_read, column configuration |
+| power: VDD alone, alternating read and write, uW | at most 300 (aim 250) | 234.5 | | | | | column extracted | power |
 | power_errors: wrong reads or Q moving in a write | 0 | 0 | | | | | column extracted | power |
-| model_split: model's split against the column read, % | at most 15 | 6.88 | (5.69) | (10.72) | (9.92) | (0.96) | model on column and bitcell extracted | model |
-| model_margin: slowest cell's split over the offset sigma | at least 10 | 110.5 | 94.6 | 128.4 | 107.2 | 73.5 | model on column and bitcell extracted | model |
+| model_split: model's split against the column read, % | at most 15 | 10.85 | (16.67) | (5.70) | (13.41) | (5.83) | model on column and bitcell extracted | model |
+| model_margin: slowest cell's split over the offset sigma | at least 10 | 96.2 | 83.2 | 110.3 | 95.8 | 63.1 | model on column and bitcell extracted | model |
 | logic_bench: controller bench failures | 0 | 0 | | | | | RTL in Icarus | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | | | RTL in Icarus | logic |
 | flow_violations: routing, antenna, DRC and electrical violations | 0 | 0 | | | | | routed controller | flow |
@@ -77,10 +77,13 @@ the figures in parentheses are the model bench's error at the other corners, pri
 model_margin row's runs. The logic and flow rows run once, whatever the corner, and the flow
 times its own slow and fast corners. The SNM rows list the worst of -40 and 85 C at
 each corner. The senseamp configuration, which also extracts the bench's kit buffers, gives
-4.98 mV for sa_offset_sigma. An empty cell is a corner that the row does not judge. The
+6.29 mV for sa_offset_sigma. An empty cell is a corner that the row does not judge. The
 shortest benches were also run at the crossings of the ranges (fast and hot at 1.62 V, fast
 and cold at 1.98 V, slow and cold at 1.62 V, and the column's wiring capacitance scaled by
-1.2 and 0.8); `runs/crossings.md` holds those figures, all of which meet their rows.
+1.2 and 0.8); `runs/crossings.md` holds those figures, all of which met their rows. That
+record was made on the column as first drawn, and `make crossings` has not been run on the
+redrawn column. The access bench's own points already hold the fast and hot crossing at
+1.62 V, where the precharge release is least (0.083 ns at ff_hot above).
 
 The flow_slack_slow row is not met either. OpenSTA opens the controller's input latches at
 the CLK4 falling edge, because their enable combines the clock with PRE_B's flip-flop, while
@@ -88,19 +91,16 @@ PRE_B opens them when P3 starts, and the real input path still misses by some 0.
 at 1.60 V, -40 C with the derate. `doc/design_failures.rst` holds its two attempts, and the
 row stands in `signoff/pending`.
 
-The power row is not met. Each cycle swings one bitline of every column fully, because the
-wordline stays on through P0 and P1, and the drawn wiring adds some 80 to 105 uW to the
-schematic's 238 uW. Three recorded attempts (a minimum-width array precharge, a metal-4
-PRE_B line, a halved PRE_B driver) gave 335.2 to 343.6 uW; `doc/design_failures.rst` holds
-them and the analysis, and the row stands in `signoff/pending`. The controller draws a further
-121.4 uW from VDDC, which the row excludes.
+The power row is met at 234.5 uW, under the project's aim of 250 uW, after the column's
+periphery was redrawn (see "Power" below). The column as first drawn gave 335.4 uW. The
+controller draws a further 119.8 uW from VDDC, which the row excludes.
 
 The split is far above the plan's 150 to 250 mV target because the read current of the
 slowest cell (96 to 200 uA over the corners, `make size`) is several times the plan's
 estimate, and the SAEN chain cannot be shorter than two stages.
 
 In that run, with six ngspice runs at once on 8 cores and one thread each, one run at tt
-took: macro 19.0 min, access 11.6 min, power 7.7 min, column_read 14 s a sample, sa_offset
+took: macro 15.9 min, access 10.2 min, power 7.5 min, column_read 12 s a sample, sa_offset
 5 s a sample, snm about 1 s a corner point or sample. `make tables size` takes about 1 min.
 The access bench's time-step record is in `runs/access_convergence.md`.
 
@@ -108,6 +108,49 @@ The macro has no feedback amplifier and no self-biased block: the sense amplifie
 clocked latch with no bias current, and every other block is static CMOS logic. The
 specification's stability check for feedback amplifiers and its start-up check for
 self-biased blocks therefore have no block to apply to.
+
+## Power
+
+The power row takes the VDD energy of the power bench, which alternates reads and writes at
+50 MHz, at tt. `make power-breakdown` reruns that bench on the extracted column with a 0 V
+ammeter in the VDD terminal of every device, groups the devices by function, and checks that
+the groups add up to the bench's own figure within 2%. The table below gives each group's
+power before the column's periphery was redrawn (`runs/power_breakdown_before.md`, commit
+d248268) and after it (`runs/power_breakdown.md`, the deck of the clean-clone CI run of
+0c88a17). The ammeters move the time steps a little, so the second run sums to 233.1 uW
+against the CI run's 234.5 uW. One breakdown takes about 36 minutes of ngspice on its own.
+
+| Group, 16 columns | Before (uW) | After (uW) | Change (uW) |
+|---|---|---|---|
+| sense amplifier, isolation pair and its precharge | 62.9 | 29.9 | -33.1 |
+| bitline precharge and equaliser | 51.2 | 43.3 | -7.9 |
+| SAEN chain and tail delay | 46.8 | 32.0 | -14.8 |
+| isolation gate (ISO_B = RISO_B or SAEN) | 26.6 | 17.0 | -9.6 |
+| output latch and Q buffer | 37.1 | 28.1 | -9.0 |
+| write driver | 11.7 | 6.8 | -4.9 |
+| bitcells and their rows | 7.6 | 6.4 | -1.1 |
+| decoder rows and dummy row driver | 16.0 | 16.3 | +0.3 |
+| PRE_B line driver | 38.8 | 21.0 | -17.7 |
+| WLEN and RDEN line drivers | 15.5 | 14.0 | -1.5 |
+| RISO_B, WEN, predecode and data line drivers | 21.3 | 18.3 | -2.9 |
+| sum | 335.4 | 233.1 | -102.3 |
+
+The plan's estimate of the column as first drawn, made by net group from C V^2 f, came to
+318 uW against the 335.4 uW measured. It was close for the SA nodes (60 against 62.9 uW)
+and for PRE_B (40 against 38.8 uW). It overstated the bitlines (80 against 51.2 uW drawn
+through the precharge), since a read swings the falling bitline by about 1 V and not by the
+whole supply, and the write driver with the D lines (28 against 18.2 uW). It understated the
+SAEN chain with the isolation gate (50 against 73.4 uW), the output latch and Q buffer (30
+against 37.1 uW) and the decoder's rows and line drivers (30 against 46.3 uW), in which the
+drivers' own capacitance and the crowbar current of the slow L 0.3 and L 0.5 stages were left
+out.
+
+The redraw saved more than the plan's levers foresaw. The SA pair at 2.0/0.5 and 1.0/1.0 with
+short node wires saved 33 uW (25 to 30 estimated), PRE_B as a row line 18 uW on its driver
+(20 estimated), the sizing of the SAEN chain, isolation gate, latch, Q buffer and write driver
+to their loads 38 uW (30 estimated), and the shorter bitline 9 uW (10 estimated). Two of the
+four L 0.3 delay stages on WLEN and RDEN had to stay for the precharge release, so that lever
+gave 1.5 uW of its estimated 5.
 
 ## Layout and area
 
@@ -259,20 +302,18 @@ count and the free memory divided by 3.5 GB. The test therefore needs at least 4
 free memory, and it runs six jobs at once with 24 GB free on 8 cores. Start nothing else
 beside it.
 
-The `.ci/run` of 2026-12-25 (commit cab627f) on 8 cores and 24 GB took 30.7 minutes and
-174.7 CPU-minutes (172.5 user, 2.2 system). The run of 17aff30, whose model still ran a chain
-deck of its own beside the column read, took 35.4 minutes and 202.5 CPU-minutes, and the run
-of 4705be8, whose checkerboard bench still took 100 ps steps, 42.6 minutes and 243.3
-CPU-minutes. The run of 12d455f, before the
-model, the logic bench and the flow, took 38.1 minutes and 221 CPU-minutes, of which the
-simulations took 210: macro 97.6 (five corners), access 75.8 (seven runs), column_read 23.8
-(100 samples), power 7.7, sa_offset 3.9 and snm 1.0. The split by bench was not measured in
-the later runs. The model bench takes about half a minute a corner, the flow bench about 2
-CPU-minutes, the logic bench a few seconds, and the model fault reruns the model at all five
-corners. One of the seven access runs repeats another, because signoff runs the ss_cold
-corner for the split row and the same point (1.62 V, -40 C) again for read_access. The total
-is below the project's aim of about 200 CPU-minutes, so on a 2-core machine `make test` should
-need about 90 minutes, inside CI's 120-minute limit. No run was made on 2 cores.
+The `.ci/run` of 2026-12-25 (commit 0c88a17) on 8 cores and 24 GB took 38.7 minutes and
+208.9 CPU-minutes (206.4 user, 2.5 system), measured with `/usr/bin/time -v` around
+`.ci/run` with nothing else running. That is over the project's aims of 30 minutes and about
+200 CPU-minutes. The run of cab627f, on the column as first drawn, took 30.7 minutes and
+174.7 CPU-minutes; the split of the added time by bench was not measured. The whole-macro
+runs dominate: in the run of 0c88a17 one macro run took 16 to 17 minutes and one access run
+10 to 11 minutes, and the twelve of them run six at a time in three waves. The model bench
+takes about half a minute a corner, the flow bench about 2 CPU-minutes, the logic bench a few
+seconds, and the model fault reruns the model at all five corners. One of the seven access
+runs repeats another, because signoff runs the ss_cold corner for the split row and the same
+point (1.62 V, -40 C) again for read_access. At 209 CPU-minutes a 2-core machine would need
+about 105 minutes for `make test`, inside CI's 120-minute limit; no run was made on 2 cores.
 
 ## Interface
 
