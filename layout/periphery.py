@@ -1,5 +1,10 @@
 """Column periphery drawing helpers"""
 
+import argparse
+import os
+
+import gdstk
+
 from layout import floorplan as fp
 from layout import tech
 from layout.tech import rect
@@ -116,10 +121,8 @@ def vdd_drop(cell, x, y):
 # Runs of devices on shared gates, with the gate contacts on lanes in the gap between
 # an N and a P run.
 
-COLUMN_PITCH = L + tech.SD_LENGTH
 END = tech.DIFF_ENCLOSE_END + tech.CONTACT / 2
 LANE_PITCH = 0.5
-JOG_PITCH = 0.55
 STEP_SD = 0.33
 LANE_CLEAR = 0.34
 TAP = 0.29
@@ -252,3 +255,18 @@ def lanes(first, count):
 
 def gap_after(lane_list):
     return lane_list[-1] + LANE_CLEAR
+
+
+# Command line
+
+def write_alone(draw, name, height, description):
+    """Draw one periphery block alone into --out/NAME.gds, for its own checks."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    library = gdstk.Library("maysram16", unit=1e-6, precision=1e-9)
+    draw(library)
+    path = os.path.join(args.out, f"{name}.gds")
+    library.write_gds(path)
+    print(f"{name}: {fp.PITCH} x {height} um, wrote {path}")

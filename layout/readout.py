@@ -1,15 +1,11 @@
 """Readout: SAEN chain, isolation gate, tail delay, output latch and Q buffer"""
 
-import argparse
-import os
-
-import gdstk
-
 from layout import floorplan as fp
 from layout import tech
 from layout.periphery import (END, L, M1_HALF, TAP, TAP_SPACE, centre, drain, gap_after,
     gap_poly, gate_tap, jog, lane_mcon, lanes, met1_column, met2_line, npc_cover,
-    row_implant, strip, substrate_tap, supply, vdd_strip, vdd_drop, vss_rails, well_tap)
+    row_implant, strip, substrate_tap, supply, vdd_strip, vdd_drop, vss_rails, well_tap,
+    write_alone)
 from layout.tech import rect
 
 
@@ -41,27 +37,23 @@ SET_TRACK_X = 4.0
 TRACK_HALF = 0.15
 
 
+# row pairs, bottom to top: name, polarity and width of the lower run, width of the upper run
+PAIRS = [("l", "n", 0.42, 0.84), ("q", "p", 0.84, 0.42), ("d", "n", 0.42, 0.84), ("o", "p", 1.26, 0.84)]
+
+
 def readout_plan():
     """y of every tap and row edge, and the lanes of each pair, bottom to top."""
     y = {}
-    y["ptap0"] = fp.EDGE_KEEPOUT + tech.IMPLANT_ENCLOSE
-    y["l_n"] = y["ptap0"] + TAP + TAP_SPACE + 0.42
-    y["l_lanes"] = lanes(y["l_n"], 2)
-    y["l_p"] = gap_after(y["l_lanes"])
-    y["ntap1"] = y["l_p"] + 0.84 + TAP_SPACE
-    y["q_p"] = y["ntap1"] + TAP + TAP_SPACE + 0.84
-    y["q_lanes"] = lanes(y["q_p"], 2)
-    y["q_n"] = gap_after(y["q_lanes"])
-    y["ptap2"] = y["q_n"] + 0.42 + TAP_SPACE
-    y["d_n"] = y["ptap2"] + TAP + TAP_SPACE + 0.42
-    y["d_lanes"] = lanes(y["d_n"], 2)
-    y["d_p"] = gap_after(y["d_lanes"])
-    y["ntap3"] = y["d_p"] + 0.84 + TAP_SPACE
-    y["o_p"] = y["ntap3"] + TAP + TAP_SPACE + 1.26
-    y["o_lanes"] = lanes(y["o_p"], 2)
-    y["o_n"] = gap_after(y["o_lanes"])
-    y["ptap4"] = y["o_n"] + 0.84 + TAP_SPACE
-    y["top"] = y["ptap4"] + TAP + tech.IMPLANT_ENCLOSE + fp.EDGE_KEEPOUT
+    edge = fp.EDGE_KEEPOUT + tech.IMPLANT_ENCLOSE
+    for index, (name, lower, lower_width, upper_width) in enumerate(PAIRS):
+        upper = "p" if lower == "n" else "n"
+        y[f"{'ptap' if lower == 'n' else 'ntap'}{index}"] = edge
+        y[f"{name}_{lower}"] = edge + TAP + TAP_SPACE + lower_width
+        y[f"{name}_lanes"] = lanes(y[f"{name}_{lower}"], 2)
+        y[f"{name}_{upper}"] = gap_after(y[f"{name}_lanes"])
+        edge = y[f"{name}_{upper}"] + upper_width + TAP_SPACE
+    y[f"{'ptap' if upper == 'n' else 'ntap'}{len(PAIRS)}"] = edge
+    y["top"] = edge + TAP + tech.IMPLANT_ENCLOSE + fp.EDGE_KEEPOUT
     return {name: [tech.snap(v) for v in value] if isinstance(value, list) else tech.snap(value)
             for name, value in y.items()}
 
@@ -326,15 +318,7 @@ def draw_tracks(cell, y, tap_y):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/gds")
-    args = parser.parse_args()
-    os.makedirs(args.out, exist_ok=True)
-    library = gdstk.Library()
-    draw_readout(library)
-    path = os.path.join(args.out, "readout.gds")
-    library.write_gds(path)
-    print(f"readout: {fp.PITCH} x {HEIGHT} um, wrote {path}")
+    write_alone(draw_readout, "readout", HEIGHT, __doc__)
 
 
 if __name__ == "__main__":

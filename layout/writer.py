@@ -1,15 +1,10 @@
 """Write driver and write pass gates"""
 
-import argparse
-import os
-
-import gdstk
-
 from layout import floorplan as fp
 from layout import tech
 from layout.periphery import (L, M1_HALF, bridge_implants, contact_span,
     gate_centre, gate_poly, li_column, mcons, met1_column, substrate_tap, vdd_drop,
-    vdd_strip, vss_rails, well_tap)
+    vdd_strip, vss_rails, well_tap, write_alone)
 from layout.tech import rect
 
 
@@ -173,15 +168,7 @@ def draw_precharge(cell):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/gds")
-    args = parser.parse_args()
-    os.makedirs(args.out, exist_ok=True)
-    library = gdstk.Library()
-    draw_writer(library)
-    path = os.path.join(args.out, "writer.gds")
-    library.write_gds(path)
-    print(f"writer: {fp.PITCH} x {HEIGHT} um, wrote {path}")
+    write_alone(draw_writer, "writer", HEIGHT, __doc__)
 
 
 if __name__ == "__main__":

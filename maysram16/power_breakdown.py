@@ -9,6 +9,7 @@ import sys
 import time
 from pathlib import Path
 
+from maysram16 import model
 from maysram16.tables import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -654,16 +655,10 @@ def run_folder(folder, corner):
 
 
 def read_figure(text, name, where):
-    matches = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if len(matches) != 1:
-        raise BreakdownError(f"{where}: expected one value of {name}, found {len(matches)}")
     try:
-        value = float(matches[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise BreakdownError(f"{where}: {name} = {matches[0]} is not a finite number")
-    return value
+        return model.read_figure(text, name, where)
+    except model.ModelError as error:
+        raise BreakdownError(str(error)) from None
 
 
 def column_source(cells_text):
