@@ -304,8 +304,10 @@ beside it.
 
 The `.ci/run` of 2026-12-25 (commit 0c88a17) on 8 cores and 24 GB took 38.7 minutes and
 208.9 CPU-minutes (206.4 user, 2.5 system), measured with `/usr/bin/time -v` around
-`.ci/run` with nothing else running. That is over the project's aims of 30 minutes and about
-200 CPU-minutes. The run of cab627f, on the column as first drawn, took 30.7 minutes and
+`.ci/run` with nothing else running. The run of a73bdf5, whose circuits and layout are the
+same and which gave the same figure in every row, took 40.7 minutes and 226.6 CPU-minutes
+(224.0 user, 2.6 system). Both are over the project's aims of 30 minutes and about 200
+CPU-minutes. The run of cab627f, on the column as first drawn, took 30.7 minutes and
 174.7 CPU-minutes; the split of the added time by bench was not measured. The whole-macro
 runs dominate: in the run of 0c88a17 one macro run took 16 to 17 minutes and one access run
 10 to 11 minutes, and the twelve of them run six at a time in three waves. The model bench
