@@ -314,8 +314,9 @@ runs dominate: in the run of 0c88a17 one macro run took 16 to 17 minutes and one
 takes about half a minute a corner, the flow bench about 2 CPU-minutes, the logic bench a few
 seconds, and the model fault reruns the model at all five corners. One of the seven access
 runs repeats another, because signoff runs the ss_cold corner for the split row and the same
-point (1.62 V, -40 C) again for read_access. At 209 CPU-minutes a 2-core machine would need
-about 105 minutes for `make test`, inside CI's 120-minute limit; no run was made on 2 cores.
+point (1.62 V, -40 C) again for read_access. At 209 to 227 CPU-minutes a 2-core machine would
+need about 105 to 115 minutes for `make test`, just inside CI's 120-minute limit; no run was
+made on 2 cores.
 
 ## Interface
 
