@@ -22,28 +22,44 @@ module ctrl (
     localparam logic [1:0] P2 = 2'b11;
 
     logic        clk;
+    logic        release_meta, run;
     logic [1:0]  phase;
     logic        pre_b_q, wlen_q, rden_q, riso_q, wen_q;
-    logic        h;
-    logic        open;
-    logic [20:0] pin_in, pin_delayed, latched;
-    logic        we_l;
-    logic [3:0]  a_l;
+    logic        capture, started, load;
+    logic        we_q;
+    logic [3:0]  pa_next, pb_next, pa_q, pb_q;
+    logic [15:0] d_q;
 
     // Buffer the clock
     (* keep *)
     sky130_fd_sc_hd__clkbuf_4 clock_buffer (.A(CLK4), .X(clk));
 
-    // Count phases
+    // Synchronise the reset release
+    // The first stage samples on the falling edge, so the second releases run at a rising
+    // edge half a period later and the first P0 follows on the next rising edge, the second or
+    // third after RST_N rises.
+    always_ff @(negedge clk or negedge RST_N)
+        if (!RST_N)
+            release_meta <= 1'b0;
+        else
+            release_meta <= 1'b1;
+
     always_ff @(posedge clk or negedge RST_N)
         if (!RST_N)
+            run <= 1'b0;
+        else
+            run <= release_meta;
+
+    // Count phases
+    always_ff @(posedge clk or negedge run)
+        if (!run)
             phase <= P3;
         else
             phase <= phase + 2'd1;
 
     // Register the phase outputs
-    always_ff @(posedge clk or negedge RST_N)
-        if (!RST_N) begin
+    always_ff @(posedge clk or negedge run)
+        if (!run) begin
             pre_b_q <= 1'b0;
             wlen_q  <= 1'b0;
             rden_q  <= 1'b0;
@@ -54,9 +70,9 @@ module ctrl (
                 P3: begin
                     pre_b_q <= 1'b1;
                     wlen_q  <= 1'b1;
-                    rden_q  <= ~we_l;
-                    riso_q  <= ~we_l;
-                    wen_q   <= we_l;
+                    rden_q  <= ~we_q;
+                    riso_q  <= ~we_q;
+                    wen_q   <= we_q;
                 end
                 P0: begin
                     pre_b_q <= 1'b1;
@@ -86,44 +102,48 @@ module ctrl (
     assign WEN    = wen_q;
     assign RISO_B = ~riso_q;
 
-    // Arm the latch close in mid P3
-    always_ff @(negedge clk or negedge RST_N)
-        if (!RST_N)
-            h <= 1'b0;
+    // Enable the input capture from mid P2 to mid P3
+    // Both enable terms come from falling-edge flip-flops, so the select lines have a whole
+    // period to settle before the falling edge that samples them.
+    always_ff @(negedge clk or negedge run)
+        if (!run)
+            capture <= 1'b0;
         else
-            h <= ~pre_b_q;
+            capture <= (phase == P2);
 
-    // The latches open when P3 starts and close on the clock edge that ends it.
-    // The clock term must stay a single gate after the clock buffer to keep the close early.
-    assign open = ~pre_b_q & ~(clk & h);
+    // Capture the first access after reset at the falling edge before the first P0
+    always_ff @(negedge clk or negedge run)
+        if (!run)
+            started <= 1'b0;
+        else
+            started <= 1'b1;
 
-    // Delay the inputs for hold
-    // clkdlybuf4s50_1 is used instead of dlygate4sd3_1, whose 0.5 um HVT PMOS falls in a
-    // model bin that ngspice rejects at the ss corner (negative Pclm).
-    assign pin_in = {D, A, WE};
-
-    for (genvar bit_index = 0; bit_index < 21; bit_index++) begin : hold_delay
-        (* keep *)
-        sky130_fd_sc_hd__clkdlybuf4s50_1 delay_cell (.A(pin_in[bit_index]), .X(pin_delayed[bit_index]));
-    end
-
-    // Latch the inputs
-    always_latch
-        if (!RST_N)
-            latched <= '0;
-        else if (open)
-            latched <= pin_delayed;
-
-    assign we_l = latched[0];
-    assign a_l  = latched[4:1];
-    assign D_L  = latched[20:5];
+    assign load = capture | ~started;
 
     // Predecode the address
     always_comb begin
-        PA = 4'b0000;
-        PB = 4'b0000;
-        PA[a_l[1:0]] = 1'b1;
-        PB[a_l[3:2]] = 1'b1;
+        pa_next = 4'b0000;
+        pb_next = 4'b0000;
+        pa_next[A[1:0]] = 1'b1;
+        pb_next[A[3:2]] = 1'b1;
     end
+
+    // Capture A, WE and D in mid P3
+    always_ff @(negedge clk or negedge run)
+        if (!run) begin
+            we_q <= 1'b0;
+            pa_q <= 4'b0000;
+            pb_q <= 4'b0000;
+            d_q  <= 16'h0000;
+        end else if (load) begin
+            we_q <= WE;
+            pa_q <= pa_next;
+            pb_q <= pb_next;
+            d_q  <= D;
+        end
+
+    assign PA  = pa_q;
+    assign PB  = pb_q;
+    assign D_L = d_q;
 
 endmodule

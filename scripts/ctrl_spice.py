@@ -15,6 +15,9 @@ PORTS = (["CLK4", "RST_N", "WE"]
          + [f"DL{bit}" for bit in range(16)])
 SUPPLY = {"VPWR": "VDDC", "VPB": "VDDC", "VGND": "VSSC", "VNB": "VSSC"}
 KIT_PREFIX = "sky130_fd_sc_hd__"
+
+# Outputs that a cell may leave open, as the tie cell does with the level it does not drive
+OPEN_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
 SCRIPT = "scripts/ctrl_spice.py"
 
 IDENT = r"(?:\\\S+\s|[A-Za-z_][A-Za-z0-9_$]*(?:\[\d+\])?)"
@@ -154,14 +157,14 @@ def build_spice(netlist_path, kit_path):
         unknown = sorted(set(connections) - set(signal_pins))
         if unknown:
             fail(f"instance {name} ({cell}): pins {unknown} not in the kit subcircuit")
-        unconnected = sorted(set(signal_pins) - set(connections))
+        unconnected = sorted(set(signal_pins) - set(connections) - OPEN_OUTPUTS.get(cell, set()))
         if unconnected:
             fail(f"instance {name} ({cell}): kit pins {unconnected} not connected")
         nodes = []
         for pin in order:
             if pin in SUPPLY:
                 nodes.append(SUPPLY[pin])
-            elif connections[pin] is None:
+            elif connections.get(pin) is None:
                 floating += 1
                 nodes.append(f"float{floating}")
             else:

@@ -10,19 +10,16 @@ file mkdir $out_dir
 read_liberty -lib $liberty
 
 # Read the RTL
-# The built-in reader is used because read_slang turns a latch with asynchronous clear
-# into a plain latch with feedback muxes, which cannot map to the kit reset latch.
 puts "synth_ctrl: reading rtl/ctrl.sv"
 read_verilog -sv rtl/ctrl.sv
 hierarchy -check -top ctrl
 
 # Elaborate without FSM recoding
 # The phase encoding sets the reset phase (P3 = 00), so the FSM passes are left out.
-scratchpad -set proc.latches info
 synth -top ctrl -flatten -nofsm -noabc
 
 # Map the sequential cells
-dfflibmap -liberty $liberty -dont_use *lpflow* -dont_use *dfx* -dont_use *dfs* -dont_use *dfb* -dont_use *edf* -dont_use *sdf* -dont_use *dlx*
+dfflibmap -liberty $liberty -dont_use *lpflow* -dont_use *dfx* -dont_use *dfs* -dont_use *dfb* -dont_use *edf* -dont_use *sdf* -dont_use *dl*
 opt_clean
 
 # Map the logic
@@ -37,12 +34,13 @@ insbuf -buf sky130_fd_sc_hd__buf_1 A X
 opt_clean -purge
 
 # Check the cell set
-# Only reset flip-flops and reset latches may hold state, and no generic cell may remain.
+# Only reset flip-flops may hold state, and no latch, delay cell or generic cell may remain.
 check -assert -noinit
 select -assert-none t:$*
-select -assert-none t:sky130_fd_sc_hd__df* t:sky130_fd_sc_hd__dl* t:sky130_fd_sc_hd__sdf* t:sky130_fd_sc_hd__edf* t:sky130_fd_sc_hd__*latch* %u %u %u %u t:sky130_fd_sc_hd__dfrtp_1 t:sky130_fd_sc_hd__dfrtn_1 t:sky130_fd_sc_hd__dlrtp_1 t:sky130_fd_sc_hd__dlrtn_1 %u %u %u %d
+select -assert-none t:sky130_fd_sc_hd__df* t:sky130_fd_sc_hd__dl* t:sky130_fd_sc_hd__sdf* t:sky130_fd_sc_hd__edf* t:sky130_fd_sc_hd__*latch* %u %u %u %u t:sky130_fd_sc_hd__dfrtp_1 t:sky130_fd_sc_hd__dfrtn_1 %u %d
+select -assert-none t:sky130_fd_sc_hd__dly* t:sky130_fd_sc_hd__clkdly* %u
 select -assert-count 1 t:sky130_fd_sc_hd__clkbuf_4
-select -assert-count 21 t:sky130_fd_sc_hd__clkdlybuf4s50_1
+select -assert-count 36 t:sky130_fd_sc_hd__dfrtp_1 t:sky130_fd_sc_hd__dfrtn_1 %u
 puts "synth_ctrl: cell count"
 tee -o $out_dir/ctrl_cells.txt stat -liberty $liberty
 
