@@ -26,15 +26,20 @@ all: build
 build: build/ctrl/ctrl.sp gds check-netlists tables size
 
 # controller gate netlist
+# The decks simulate the final netlist of the controller's flow run in build/flow (synthesis
+# by scripts/synth_ctrl.tcl, then the stock flow), converted to SPICE; ctrl_final.v is the
+# copy that was converted, which the flow bench compares with its own run.
 CTRL_DIR := build/ctrl
+FLOW_WORK := build/flow
+FLOW_INPUTS := rtl/ctrl.sv scripts/synth_ctrl.tcl scripts/flow_ctrl.py scripts/ctrl_spice.py \
+	$(wildcard flow/ctrl/*)
 
 ctrl: $(CTRL_DIR)/ctrl.sp
 
-$(CTRL_DIR)/ctrl_synth.v: rtl/ctrl.sv scripts/synth_ctrl.tcl
-	mkdir -p $(CTRL_DIR)
-	TMPDIR=/tmp yosys -q -l $(CTRL_DIR)/synth.log -c scripts/synth_ctrl.tcl
+$(CTRL_DIR)/ctrl_final.v: $(FLOW_INPUTS)
+	$(PYTHON) scripts/flow_ctrl.py --work $(FLOW_WORK) --final $@
 
-$(CTRL_DIR)/ctrl.sp: $(CTRL_DIR)/ctrl_synth.v scripts/ctrl_spice.py
+$(CTRL_DIR)/ctrl.sp: $(CTRL_DIR)/ctrl_final.v scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py --netlist $< --out $@
 
 # drawn bitcell, senseamp and column
@@ -126,9 +131,10 @@ power-breakdown: $(MACRO_INPUTS)
 logic:
 	$(PYTHON) scripts/logic_bench.py
 
-# controller through the stock OpenROAD flow
-flow:
-	$(PYTHON) scripts/flow_ctrl.py
+# controller through the stock OpenROAD flow as the signoff bench runs it, in a folder of its
+# own, compared with the netlist that the decks simulate
+flow: $(CTRL_DIR)/ctrl.sp
+	$(PYTHON) scripts/flow_ctrl.py --work build/flow_bench --compare $(CTRL_DIR)/ctrl_final.v
 
 # shortest benches at the crossings of the ranges, recorded by hand in runs/crossings.md;
 # every run is a target of its own at its corner's one point, so `make -j4 crossings` runs

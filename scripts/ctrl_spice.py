@@ -18,6 +18,9 @@ KIT_PREFIX = "sky130_fd_sc_hd__"
 
 # Outputs that a cell may leave open, as the tie cell does with the level it does not drive
 OPEN_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
+
+# Cells with supply pins alone that a placed netlist may hold: fill, tap and decap cells
+SUPPLY_ONLY = re.compile(r"sky130_fd_sc_hd__(?:fill|tap|decap)\w*")
 SCRIPT = "scripts/ctrl_spice.py"
 
 IDENT = r"(?:\\\S+\s|[A-Za-z_][A-Za-z0-9_$]*(?:\[\d+\])?)"
@@ -25,8 +28,12 @@ DECLARATION = re.compile(r"(input|output) (?:\[(\d+):(\d+)\] )?(\S+)")
 BIT_SELECT = re.compile(r"^(.*)\[(\d+)\]$")
 
 
+class NetlistError(Exception):
+    pass
+
+
 def fail(message):
-    sys.exit(f"ctrl_spice: error: {message}")
+    raise NetlistError(message)
 
 
 def kit_pins(kit_path):
@@ -154,6 +161,9 @@ def build_spice(netlist_path, kit_path):
             fail(f"cell {cell} is missing from {kit_path}")
         order = pins[cell]
         signal_pins = [pin for pin in order if pin not in SUPPLY]
+        if not signal_pins and not SUPPLY_ONLY.fullmatch(cell):
+            fail(f"instance {name} ({cell}) has supply pins alone, "
+                 "but is no fill, tap or decap cell")
         unknown = sorted(set(connections) - set(signal_pins))
         if unknown:
             fail(f"instance {name} ({cell}): pins {unknown} not in the kit subcircuit")
@@ -178,14 +188,17 @@ def build_spice(netlist_path, kit_path):
 def main():
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default="build/ctrl/ctrl_synth.v")
+    parser.add_argument("--netlist", default="build/ctrl/ctrl_final.v")
     parser.add_argument("--kit", default=os.path.join(
         pdk_root, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
     parser.add_argument("--out", default="build/ctrl/ctrl.sp")
     args = parser.parse_args()
 
     print(f"ctrl_spice: reading {args.netlist}")
-    text, counts = build_spice(args.netlist, args.kit)
+    try:
+        text, counts = build_spice(args.netlist, args.kit)
+    except (NetlistError, OSError) as error:
+        sys.exit(f"ctrl_spice: error: {error}")
     with open(args.out, "w") as out:
         out.write(text)
     for cell in sorted(counts):

@@ -12,12 +12,19 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")
 KIT_FILES = ["primitives.v", "sky130_fd_sc_hd.v"]
 SOURCES = ["rtl/ctrl.sv", "benches/logic/macro_model.sv"]
+CONSTRAINTS = "flow/ctrl/constraint.sdc"
 MINIMUM_VERSION = 13
 
 # Benches in run order, with the figures that each must print once
 BENCHES = {
     "ctrl_tb": ("failures",),
     "reset_tb": ("failures", "unknown_outputs"),
+}
+
+# Datasheet input timing that each bench takes as parameters, by SDC variable
+PARAMETERS = {
+    "ctrl_tb": {"SETUP": "input_setup", "HOLD": "input_hold"},
+    "reset_tb": {"HOLD": "input_hold"},
 }
 
 # The benches stop themselves after a fixed number of CLK4 cycles. The wall-clock limit
@@ -77,6 +84,23 @@ def read_output(bench, text):
     return figures
 
 
+def read_input_timing(text):
+    """Input setup and hold in ns from the controller's SDC, by variable name."""
+    timing = {}
+    for name in ("input_setup", "input_hold"):
+        lines = re.findall(rf"^set {name}\b.*$", text, re.MULTILINE)
+        if not lines:
+            raise BenchError(f"{CONSTRAINTS} sets no {name}")
+        if len(lines) > 1:
+            raise BenchError(f"{CONSTRAINTS} sets {name} {len(lines)} times")
+        match = re.match(rf"^set {name} ([0-9.]+)[ \t]*$", lines[0])
+        try:
+            timing[name] = float(match[1])
+        except (TypeError, ValueError):
+            raise BenchError(f"{CONSTRAINTS} has a garbled {name}: {lines[0]!r}") from None
+    return timing
+
+
 def summary(results):
     """The two figures: failures of both benches, and unknown output bits of the reset test."""
     for bench in BENCHES:
@@ -132,13 +156,14 @@ def run_tool(argv, log_path, seconds, what):
     return done
 
 
-def run_bench(bench, compiler, runtime, files, folder):
-    # Compile with the kit's functional cell models
+def run_bench(bench, compiler, runtime, files, folder, parameters=()):
+    # Compile with the kit's functional cell models and the bench's timing parameters
     program = folder / f"{bench}.vvp"
     program.unlink(missing_ok=True)
     log(f"compiling {bench}")
+    overrides = [f"-P{bench}.{name}={value!r}" for name, value in parameters]
     argv = [compiler, "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-I", str(ROOT / "benches/logic"),
-            "-s", bench, "-o", str(program),
+            "-s", bench, *overrides, "-o", str(program),
             *map(str, files), str(ROOT / f"benches/logic/{bench}.sv")]
     done = run_tool(argv, folder / f"{bench}.compile.log", COMPILE_SECONDS, f"compiling {bench}")
     if done.returncode != 0 or not program.is_file():
@@ -174,9 +199,14 @@ def main():
     try:
         compiler, runtime, version = find_icarus()
         files = input_files()
+        timing = read_input_timing((ROOT / CONSTRAINTS).read_text())
+        log(f"input setup {timing['input_setup']} ns and hold {timing['input_hold']} ns from {CONSTRAINTS}")
         folder.mkdir(parents=True, exist_ok=True)
         log(f"Icarus {version} from {compiler}, working in {folder}")
-        results = {bench: run_bench(bench, compiler, runtime, files, folder) for bench in BENCHES}
+        results = {}
+        for bench in BENCHES:
+            parameters = [(name, timing[variable]) for name, variable in PARAMETERS[bench].items()]
+            results[bench] = run_bench(bench, compiler, runtime, files, folder, parameters)
         failures, unknown_outputs = summary(results)
         log("the failures figure adds both benches' failures, and unknown_outputs is the reset test's")
     except (BenchError, OSError) as error:

@@ -3,7 +3,14 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set out_dir build/ctrl
+# Output folder
+# scripts/flow_ctrl.py names its work folder in CTRL_SYNTH_DIR; without it the netlist goes
+# to build/ctrl.
+if { [info exists ::env(CTRL_SYNTH_DIR)] && $::env(CTRL_SYNTH_DIR) != "" } {
+    set out_dir $::env(CTRL_SYNTH_DIR)
+} else {
+    set out_dir build/ctrl
+}
 file mkdir $out_dir
 
 # Read the kit cells
@@ -32,6 +39,12 @@ setundef -zero
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 insbuf -buf sky130_fd_sc_hd__buf_1 A X
 opt_clean -purge
+
+# Name the flip-flops after their registers
+# The constraints name the synchroniser's second stage (run_reg), and timing reports then name
+# each register.
+yosys rename -wire -suffix _reg t:sky130_fd_sc_hd__df*
+yosys rename -unescape t:sky130_fd_sc_hd__df*
 
 # Check the cell set
 # Only reset flip-flops may hold state, and no latch, delay cell or generic cell may remain.

@@ -6,13 +6,15 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from flow_ctrl import (FlowError, corner_figures, drc_count, read,  # noqa: E402
-                       route_violations, setup_warnings, worst_slack)
+from flow_ctrl import (FlowError, check_worst_paths, corner_figures,  # noqa: E402
+                       datasheet_inputs, drc_count, input_slacks, netlist_cells,
+                       netlist_differences, read, route_violations, sdc_inputs,
+                       setup_warnings, worst_paths, worst_slack)
 
 STA_LOG = """sta_corner: check_setup begin
 sta_corner: check_setup end
-Startpoint: D[3] (input port clocked by CLK4)
-Endpoint: _412_ (positive level-sensitive latch clocked by CLK4')
+Startpoint: A[3] (input port clocked by HOST)
+Endpoint: PB_2__reg (falling edge-triggered flip-flop clocked by CLK4)
    0.9184   slack (MET)
 
 sta_corner: setup_ns = 0.9184
@@ -21,6 +23,14 @@ sta_corner: slew = 0
 sta_corner: cap = 2
 sta_corner: fanout = 0
 sta_corner: unpowered = 0
+sta_corner: worst setup all from A[3] to PB_2__reg/D slack 0.9184
+sta_corner: worst setup WE from WE to we_q_reg/D slack 1.2500
+sta_corner: worst setup A from A[3] to PB_2__reg/D slack 0.9184
+sta_corner: worst setup D from D[2] to D_L_2__reg/D slack 1.1000
+sta_corner: worst hold all from run_reg/Q to riso_q_reg/RESET_B slack 0.0731
+sta_corner: worst hold WE from WE to we_q_reg/D slack 2.0000
+sta_corner: worst hold A from A[1] to PA_3__reg/D slack 2.1500
+sta_corner: worst hold D from D[12] to D_L_12__reg/D slack 1.9500
 """
 
 ROUTE_LOG = """[INFO DRT-0199]   Number of violations = 14.
@@ -148,3 +158,199 @@ def test_garbled_drc_count_fails(text):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(FlowError):
         read(tmp_path / "6_drc_count.rpt", "KLayout DRC count")
+
+
+# Worst paths
+
+def test_worst_paths():
+    paths = worst_paths(STA_LOG)
+    assert len(paths) == 8
+    assert paths["setup", "all"] == ("A[3]", "PB_2__reg/D", pytest.approx(0.9184))
+    assert paths["hold", "all"] == ("run_reg/Q", "riso_q_reg/RESET_B", pytest.approx(0.0731))
+    assert paths["hold", "D"] == ("D[12]", "D_L_12__reg/D", pytest.approx(1.95))
+
+
+def test_input_slacks_take_the_worst_input():
+    assert input_slacks(worst_paths(STA_LOG)) == (pytest.approx(0.9184), pytest.approx(1.95))
+
+
+def paths_with(setups, holds):
+    """Worst paths of a log whose WE, A and D paths have the given setup and hold slacks."""
+    lines = []
+    for line in STA_LOG.splitlines():
+        for group, setup, hold in zip(("WE", "A", "D"), setups, holds):
+            if line.startswith(f"sta_corner: worst setup {group} "):
+                line = line.rsplit(" ", 1)[0] + f" {setup}"
+            if line.startswith(f"sta_corner: worst hold {group} "):
+                line = line.rsplit(" ", 1)[0] + f" {hold}"
+        lines.append(line)
+    return worst_paths("\n".join(lines))
+
+
+@pytest.mark.parametrize("setups, holds, worst", [
+    (("0.5", "0.9", "1.3"), ("2.2", "2.0", "1.8"), (0.5, 1.8)),
+    (("1.3", "0.9", "0.5"), ("1.8", "2.0", "2.2"), (0.5, 1.8)),
+    (("0.9", "-0.2", "0.1"), ("2.0", "1.5", "2.5"), (-0.2, 1.5)),
+])
+def test_input_slacks_either_order(setups, holds, worst):
+    assert input_slacks(paths_with(setups, holds)) == (pytest.approx(worst[0]),
+                                                       pytest.approx(worst[1]))
+
+
+@pytest.mark.parametrize("line", [
+    "sta_corner: worst setup all from A[3] to PB_2__reg/D slack 0.9184",
+    "sta_corner: worst hold WE from WE to we_q_reg/D slack 2.0000",
+    "sta_corner: worst setup D from D[2] to D_L_2__reg/D slack 1.1000"])
+def test_missing_worst_path_fails(line):
+    with pytest.raises(FlowError):
+        worst_paths(STA_LOG.replace(line + "\n", ""))
+
+
+@pytest.mark.parametrize("old, new", [("slack 2.0000", "slack 2.0x00"),
+                                      ("slack 2.0000", "slack"),
+                                      ("slack 2.0000", "slack inf"),
+                                      ("slack 2.0000", "slack 1e+30"),
+                                      ("hold WE from WE to", "hold WE from WE onto"),
+                                      ("hold WE from", "hold CLK from"),
+                                      ("worst hold WE", "worst removal WE")])
+def test_garbled_worst_path_fails(old, new):
+    print(f"checking {new!r}")
+    with pytest.raises(FlowError):
+        worst_paths(STA_LOG.replace(old, new))
+
+
+def test_repeated_worst_path_fails():
+    with pytest.raises(FlowError):
+        worst_paths(STA_LOG + "sta_corner: worst hold A from A[0] to PA_0__reg/D slack 2.5\n")
+
+
+def test_worst_path_lines_leave_the_figures_alone():
+    assert corner_figures(STA_LOG)["setup_ns"] == pytest.approx(0.9184)
+
+
+def test_worst_paths_agree_with_the_figures():
+    check_worst_paths(corner_figures(STA_LOG), worst_paths(STA_LOG))
+
+
+@pytest.mark.parametrize("old, new", [("setup_ns = 0.9184", "setup_ns = 0.8000"),
+                                      ("hold_ns = 0.0731", "hold_ns = 0.0500"),
+                                      ("hold D from D[12] to D_L_12__reg/D slack 1.9500",
+                                       "hold D from D[12] to D_L_12__reg/D slack 0.0100")])
+def test_worst_paths_that_disagree_fail(old, new):
+    text = STA_LOG.replace(old, new)
+    with pytest.raises(FlowError):
+        check_worst_paths(corner_figures(text), worst_paths(text))
+
+
+# Datasheet inputs
+
+SDC_TEXT = """set period 5.0
+# The datasheet's setup and hold
+set input_setup 3.4
+set input_hold 0.1
+set_input_delay -clock HOST -max [expr {$access_period - $input_setup}] $data_inputs
+"""
+
+
+def test_sdc_inputs():
+    assert sdc_inputs(SDC_TEXT) == (pytest.approx(3.4), pytest.approx(0.1))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("set input_setup 3.4\n", ""),
+    ("set input_hold 0.1\n", ""),
+    ("set input_setup 3.4", "set input_setup 3.4 ;# ns"),
+    ("set input_setup 3.4", "set input_setup 3.4.1"),
+    ("set input_hold 0.1", "set input_hold -0.1"),
+    ("set input_hold 0.1", "set input_hold [expr 0.1]"),
+    ("set input_hold 0.1\n", "set input_hold 0.1\nset input_hold 0.2\n"),
+    ("set input_hold 0.1\n", "set input_hold 0.1\n  set input_hold 0.2\n")])
+def test_garbled_sdc_inputs_fail(old, new):
+    print(f"checking {new!r}")
+    with pytest.raises(FlowError):
+        sdc_inputs(SDC_TEXT.replace(old, new))
+
+
+def test_datasheet_inputs():
+    setup, hold = datasheet_inputs(3.4, 0.1, 0.0595, 1.9658)
+    assert setup == pytest.approx(3.3405)
+    assert hold == pytest.approx(-1.8658)
+    setup, hold = datasheet_inputs(3.4, 0.1, -0.25, -0.05)
+    assert setup == pytest.approx(3.65)
+    assert hold == pytest.approx(0.15)
+
+
+# Netlist comparison
+
+NETLIST = """module ctrl (CLK4, WE, A);
+ input CLK4;
+ input WE;
+ input [3:0] A;
+
+ wire clk;
+ sky130_fd_sc_hd__clkbuf_4 clock_buffer (.A(CLK4),
+    .X(clk));
+ sky130_fd_sc_hd__mux2_1 _85_ (.A0(net1),
+    .A1(WE),
+    .S(load),
+    .X(net2));
+ sky130_fd_sc_hd__dfrtn_1 we_q_reg (.CLK_N(clk),
+    .D(net2),
+    .RESET_B(run),
+    .Q(net1));
+endmodule
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_netlist_cells(tmp_path):
+    assert netlist_cells(write(tmp_path, "a.v", NETLIST)) == {
+        "clock_buffer": "sky130_fd_sc_hd__clkbuf_4", "_85_": "sky130_fd_sc_hd__mux2_1",
+        "we_q_reg": "sky130_fd_sc_hd__dfrtn_1"}
+
+
+def test_equal_netlists_have_no_differences(tmp_path):
+    ours = netlist_cells(write(tmp_path, "a.v", NETLIST))
+    theirs = netlist_cells(write(tmp_path, "b.v", NETLIST.replace(".X(net2)", ".X(net2) ")))
+    assert netlist_differences(ours, theirs) == []
+
+
+@pytest.mark.parametrize("old, new, count", [
+    ("mux2_1 _85_", "mux2_2 _85_", 1),
+    ("mux2_1 _85_", "mux2_1 _86_", 2),
+    ("clkbuf_4 clock_buffer", "clkbuf_8 clock_buffer", 1),
+])
+def test_netlist_differences_either_way(tmp_path, old, new, count):
+    ours = netlist_cells(write(tmp_path, "a.v", NETLIST))
+    theirs = netlist_cells(write(tmp_path, "b.v", NETLIST.replace(old, new)))
+    assert len(netlist_differences(ours, theirs)) == count
+    assert len(netlist_differences(theirs, ours)) == count
+
+
+def test_netlist_with_an_extra_cell_differs(tmp_path):
+    extra = NETLIST.replace("endmodule",
+                            " sky130_fd_sc_hd__buf_2 place1 (.A(run), .X(run1));\nendmodule")
+    ours = netlist_cells(write(tmp_path, "a.v", NETLIST))
+    theirs = netlist_cells(write(tmp_path, "b.v", extra))
+    assert netlist_differences(ours, theirs) == [("place1", None, "sky130_fd_sc_hd__buf_2")]
+    assert netlist_differences(theirs, ours) == [("place1", "sky130_fd_sc_hd__buf_2", None)]
+
+
+@pytest.mark.parametrize("text", ["", "module ctrl (A);\n input A;\nendmodule\n",
+                                  NETLIST.replace("module ctrl", "module other"),
+                                  NETLIST.replace(" (.A(CLK4),", " .A(CLK4),"),
+                                  NETLIST + NETLIST.replace("module ctrl", "module ctrl2"),
+                                  NETLIST.replace("_85_", "we_q_reg")])
+def test_garbled_netlist_fails(tmp_path, text):
+    with pytest.raises(FlowError):
+        netlist_cells(write(tmp_path, "a.v", text))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FlowError):
+        netlist_cells(tmp_path / "ctrl_final.v")

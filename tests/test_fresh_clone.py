@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # Build steps in a dry run, each a set of commands that must all come before the simulation
 STEPS = {
     "draw": [r"-m layout\.column\b"],
-    "controller": [r"\byosys\b.*synth_ctrl\.tcl", r"ctrl_spice\.py\b.*--out build/ctrl/ctrl\.sp"],
+    "controller": [r"\bflow_ctrl\.py\b.*--work build/\S+ --final build/ctrl/ctrl_final\.v\b",
+                   r"ctrl_spice\.py\b.*--netlist build/ctrl/ctrl_final\.v\b.*--out build/ctrl/ctrl\.sp\b"],
     "tables": [r"-m maysram16\.tables\b"],
 }
 

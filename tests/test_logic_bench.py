@@ -7,21 +7,31 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import logic_bench  # noqa: E402
-from logic_bench import BenchError, read_output, summary  # noqa: E402
+from logic_bench import BenchError, read_input_timing, read_output, summary  # noqa: E402
 
-CTRL_LOG = """ctrl_tb: checkerboard, inputs launched one hold time after the edge
+CTRL_LOG = """ctrl_tb: input setup 3.500 ns, hold 0.100 ns
+ctrl_tb: checkerboard, inputs launched one hold time after the edge
 FAIL 342.501 ns: RISO_B low outside P0 of a read (PRE_B=1 WLEN=1 RDEN=1 RISO_B=0 WEN=0 PA=0001 PB=0001)
 FAIL 346.500 ns: access starting 337.500 ns, P1 {PRE_B,WLEN,RDEN,RISO_B,WEN} is 11100, expected 11110
 ctrl_tb: 312 accesses checked, 1 bench failures, 1 phase-rule breaches
 failures = 2
 """
 
-RESET_LOG = """reset_tb: reset from power-up with unknown inputs, release 1.5 ns after a rising edge
+RESET_LOG = """reset_tb: reset from power-up with unknown inputs, release 0.625 ns after a rising edge
 UNKNOWN 1.001 ns: D_L[0] is x
 UNKNOWN 1.001 ns: D_L[1] is z
 reset_tb: 4 releases, 0 failures, 0 phase-rule breaches
 failures = 0
 unknown_outputs = 2
+"""
+
+CONSTRAINTS = """# Address, write enable and data
+set input_hold 0.1
+set input_setup 3.42
+set input_setup_margin 9.0
+# set input_setup 2.5
+set data_inputs [get_ports {WE A[*] D[*]}]
+set_input_delay -clock CLK4 -max [expr {$period - $input_setup}] $data_inputs
 """
 
 # Stand-in for iverilog that writes its -o file and nothing else
@@ -38,6 +48,36 @@ def fake_tool(folder, name, body):
 def test_reads_both_benches():
     assert read_output("ctrl_tb", CTRL_LOG) == {"failures": 2}
     assert read_output("reset_tb", RESET_LOG) == {"failures": 0, "unknown_outputs": 2}
+
+
+def test_reads_input_timing():
+    assert read_input_timing(CONSTRAINTS) == {"input_setup": 3.42, "input_hold": 0.1}
+    swapped = CONSTRAINTS.replace("input_hold 0.1", "input_hold 3.42")
+    swapped = swapped.replace("input_setup 3.42", "input_setup 0.1")
+    assert read_input_timing(swapped) == {"input_setup": 0.1, "input_hold": 3.42}
+    assert read_input_timing(CONSTRAINTS.replace("input_setup 3.42", "input_setup 4 \t")) == {
+        "input_setup": 4.0, "input_hold": 0.1}
+
+
+def test_missing_input_timing_fails():
+    for name in ("input_setup", "input_hold"):
+        with pytest.raises(BenchError, match=f"sets no {name}"):
+            read_input_timing(CONSTRAINTS.replace(f"set {name} ", f"set other_{name} "))
+    with pytest.raises(BenchError, match="sets no input_setup"):
+        read_input_timing("")
+
+
+def test_garbled_input_timing_fails():
+    for garbled in ("3.x", "3..42", "-3.42", "3.42 ns", ".", "", "[expr {3.42}]", "3,42", "$setup"):
+        with pytest.raises(BenchError, match="garbled input_setup"):
+            read_input_timing(CONSTRAINTS.replace("input_setup 3.42", f"input_setup {garbled}"))
+    with pytest.raises(BenchError, match="garbled input_hold"):
+        read_input_timing(CONSTRAINTS.replace("input_hold 0.1", "input_hold\t0.1"))
+
+
+def test_repeated_input_timing_fails():
+    with pytest.raises(BenchError, match="sets input_setup 2 times"):
+        read_input_timing(CONSTRAINTS + "set input_setup 3.42\n")
 
 
 def test_summary_adds_failures_of_both_benches():
@@ -114,6 +154,29 @@ def test_missing_kit_fails(monkeypatch, capsys, tmp_path):
     printed = capsys.readouterr()
     assert "is missing" in printed.err
     assert " = " not in printed.out
+
+
+def test_garbled_constraints_fail(monkeypatch, capsys, tmp_path):
+    (tmp_path / "flow/ctrl").mkdir(parents=True)
+    garbled = CONSTRAINTS.replace("input_setup 3.42", "input_setup 3.x")
+    (tmp_path / "flow/ctrl/constraint.sdc").write_text(garbled)
+    monkeypatch.setattr(logic_bench, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(logic_bench, "find_icarus", lambda: ("iverilog", "vvp", "13"))
+    monkeypatch.setattr(logic_bench, "input_files", lambda: [])
+    assert logic_bench.main() == 1
+    printed = capsys.readouterr()
+    assert "garbled input_setup" in printed.err
+    assert " = " not in printed.out
+
+
+def test_compiler_gets_bench_parameters(tmp_path):
+    compiler = fake_tool(tmp_path, "iverilog", f'echo "$@" > {tmp_path}/argv; {COMPILES}')
+    runtime = fake_tool(tmp_path, "vvp", 'echo "failures = 0"')
+    logic_bench.run_bench("ctrl_tb", compiler, runtime, [], tmp_path, [("SETUP", 3.42), ("HOLD", 0.1)])
+    argv = (tmp_path / "argv").read_text().split()
+    assert "-Pctrl_tb.SETUP=3.42" in argv
+    assert "-Pctrl_tb.HOLD=0.1" in argv
 
 
 def test_compile_error_fails(tmp_path):

@@ -2,13 +2,14 @@
 
 `timescale 1ns / 1ps
 
-module ctrl_tb;
+module ctrl_tb #(
+    parameter real SETUP,
+    parameter real HOLD
+);
 
     localparam real PERIOD = 5.0;
     localparam real ACCESS = 4 * PERIOD;
-    localparam real SETUP = 2.5;
-    localparam real HOLD = 0.1;
-    localparam real RELEASE = 1.5;
+    localparam real RELEASE = PERIOD / 4;
     localparam real SAMPLE = 4.0;
     localparam int  MAX_CYCLES = 4000;
 
@@ -64,7 +65,7 @@ module ctrl_tb;
                 fail(start, $sformatf("P%0d {PRE_B,WLEN,RDEN,RISO_B,WEN}", phase),
                      $sformatf("%b", phase_outputs), $sformatf("%b", expected_outputs));
 
-            // Check the latched inputs while the latches are closed
+            // Check the captured inputs up to their next capture in mid P3
             if (phase < 3) begin
                 if (PA !== 4'b0001 << address[1:0])
                     fail(start, $sformatf("P%0d PA", phase), $sformatf("%b", PA),
@@ -92,8 +93,8 @@ module ctrl_tb;
     // Drive the inputs of the next access
     // Inputs change one hold time after the previous access's edge. With window_inputs
     // set they carry the complement until exactly one setup time before their own edge.
-    // The kit's cell models carry no delay here, so the latches close at the edge itself
-    // and this checks the order of events, not the hold margin of the gates.
+    // The kit's cell models carry no delay here, so this checks which edge captures the
+    // inputs, not the setup and hold margins of the gates.
     task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data);
         realtime start;
         start = next_start;
@@ -203,11 +204,21 @@ module ctrl_tb;
 
     initial begin
         $timeformat(-9, 3, " ns", 0);
+        $display("ctrl_tb: input setup %.3f ns, hold %.3f ns", SETUP, HOLD);
 
-        // Reset, then release 1.5 ns after a rising edge
+        // Refuse a setup time that puts the windowed input change on the capturing edge
+        // The falling edge in mid P3 captures the inputs, and with no gate delays the order
+        // of two events at one instant is arbitrary.
+        if (SETUP <= PERIOD / 2) begin
+            failures++;
+            $display("FAIL %t: input setup %.3f ns does not reach the falling edge in mid P3",
+                     $realtime, SETUP);
+        end
+
+        // Reset, then release while CLK4 is high, so the first P0 starts at the second rising edge
         #1.0 RST_N = 1'b0;
         repeat (3) @(posedge CLK4);
-        next_start = $realtime + PERIOD;
+        next_start = $realtime + 2 * PERIOD;
         #(RELEASE) RST_N = 1'b1;
 
         $display("ctrl_tb: checkerboard, inputs launched one hold time after the edge");

@@ -6,7 +6,7 @@
         .PA(PA), .PB(PB), .D_L(D_L)
     );
 
-    macro_model model (
+    macro_model #(.OUTPUT_WINDOW(HOLD / 2)) model (
         .CLK4(CLK4), .RST_N(RST_N),
         .PRE_B(PRE_B), .WLEN(WLEN), .RDEN(RDEN), .RISO_B(RISO_B), .WEN(WEN),
         .PA(PA), .PB(PB), .D_L(D_L),

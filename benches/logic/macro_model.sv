@@ -3,12 +3,12 @@
 `timescale 1ns / 1ps
 
 module macro_model #(
+    // Keep the window under the input hold time, so that a phase output that follows
+    // A, WE or D through logic is caught when the inputs change after the edge
+    parameter real OUTPUT_WINDOW,
     parameter real SAEN_DELAY    = 0.6,
     parameter real Q_DELAY       = 0.4,
-    parameter real SETTLE        = 0.001,
-    // Keep the window under the 0.1 ns input hold time, so that a phase output that
-    // follows A, WE or D through logic is caught when the inputs change after the edge
-    parameter real OUTPUT_WINDOW = 0.05
+    parameter real SETTLE        = 0.001
 ) (
     input  logic        CLK4,
     input  logic        RST_N,
@@ -76,7 +76,11 @@ module macro_model #(
     logic        wordline_before = 1'b0;
     logic        access_read = 1'b0;
     logic        access_write = 1'b0;
-    logic [5:0]  violated = '0;
+    realtime     wordline_rise = 0.0;
+    realtime     write_rise = 0.0;
+    realtime     select_change = -1.0;
+    realtime     data_change = -1.0;
+    logic [7:0]  violated = '0;
 
     initial
         failures = 0;
@@ -117,6 +121,14 @@ module macro_model #(
     always @(RISO_B) output_changed(3, "RISO_B");
     always @(WEN)    output_changed(4, "WEN");
 
+    // Time the select and data changes against the enables that use them
+    // A change at the same instant as the enable's rise counts as a change while it is high,
+    // since a row or write gate would see the old value first.
+    always @(posedge WLEN) wordline_rise = $realtime;
+    always @(posedge WEN)  write_rise = $realtime;
+    always @(PA or PB)     select_change = $realtime;
+    always @(D_L)          data_change = $realtime;
+
     // Check the level rules once the outputs of one edge have settled
     task automatic rule(input int index, input logic broken, input string name);
         if (broken && !violated[index])
@@ -124,7 +136,7 @@ module macro_model #(
         violated[index] = broken;
     endtask
 
-    always @(posedge CLK4 or PRE_B or WLEN or RDEN or RISO_B or WEN or PA or PB) begin
+    always @(posedge CLK4 or PRE_B or WLEN or RDEN or RISO_B or WEN or PA or PB or D_L) begin
         #(SETTLE);
         if (armed) begin
             if (WLEN === 1'b1 && !wordline_before) begin
@@ -145,6 +157,10 @@ module macro_model #(
                                          && wordline_periods == 0),
                  "RISO_B low outside P0 of a read");
             rule(5, access_read && access_write, "WEN high in a read");
+            rule(6, WLEN !== 1'b0 && RST_N === 1'b1 && select_change >= wordline_rise,
+                 "PA or PB changed while WLEN is high");
+            rule(7, WEN !== 1'b0 && RST_N === 1'b1 && data_change >= write_rise,
+                 "D_L changed while WEN is high");
         end
     end
 

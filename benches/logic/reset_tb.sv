@@ -2,15 +2,13 @@
 
 `timescale 1ns / 1ps
 
-module reset_tb;
+module reset_tb #(
+    parameter real HOLD
+);
 
     localparam real PERIOD = 5.0;
     localparam real HIGH_TIME = PERIOD / 2;
     localparam real ACCESS = 4 * PERIOD;
-    localparam real HOLD = 0.1;
-    localparam real AFTER_RISE = 1.5;
-    localparam real BEFORE_FALL = 1.0;
-    localparam real BEFORE_RISE = 1.0;
     localparam real SAMPLE = 4.0;
     localparam real SETTLE = 0.001;
     localparam int  MAX_CYCLES = 400;
@@ -94,10 +92,18 @@ module reset_tb;
                  $sformatf("%b", {PRE_B, WLEN, RDEN, RISO_B, WEN}), "00010");
     endtask
 
+    // Check that the captured inputs are cleared
+    task automatic check_cleared(input string when);
+        if ({PA, PB, D_L} !== 24'h000000)
+            fail($sformatf("%s, {PA,PB,D_L}", when), $sformatf("%b_%b_%h", PA, PB, D_L),
+                 "0000_0000_0000");
+    endtask
+
     always @(CLK4)
         if (armed && RST_N === 1'b0) begin
             #(SETTLE);
             check_parked("during reset");
+            check_cleared("during reset");
         end
 
     // Run one access, checking its first phases
@@ -106,7 +112,9 @@ module reset_tb;
                           input logic [15:0] data, input logic [20:0] next, input int phases);
         logic read;
         logic [4:0] phase_outputs, expected_outputs;
+        logic [23:0] captured;
         read = !write;
+        captured = {4'b0001 << address[1:0], 4'b0001 << address[3:2], data};
 
         wait_until(start + HOLD);
         drive(next);
@@ -120,6 +128,12 @@ module reset_tb;
                 fail($sformatf("access starting %t, P%0d {PRE_B,WLEN,RDEN,RISO_B,WEN}", start,
                                phase),
                      $sformatf("%b", phase_outputs), $sformatf("%b", expected_outputs));
+
+            if (phase < 3 && {PA, PB, D_L} !== captured)
+                fail($sformatf("access starting %t, P%0d {PA,PB,D_L}", start, phase),
+                     $sformatf("%b_%b_%h", PA, PB, D_L),
+                     $sformatf("%b_%b_%h", captured[23:20], captured[19:16], captured[15:0]));
+
             if (phase == 0 && read)
                 expected_q = expected_word[address];
             if (phase == 1 && write)
@@ -130,49 +144,45 @@ module reset_tb;
         end
     endtask
 
-    // Check that the first P0 starts at the first rising edge after the release
-    task automatic check_first_start(input realtime release_time, input realtime first_start);
+    // Release time of one of four points a quarter period apart, the first two while CLK4 is high
+    function automatic realtime release_offset(input int point);
+        release_offset = (point + 0.5) * PERIOD / 4;
+    endfunction
+
+    // Release RST_N and follow the controller to its first P0
+    // The synchroniser's first stage samples on the falling edge, so a release while CLK4 is
+    // high starts P0 at the second rising edge after it, and a release while low at the third.
+    task automatic release_reset(input realtime edge_time, input int point,
+                                 output realtime first_start);
+        realtime release_time;
+        int      edges;
+        release_time = edge_time + release_offset(point);
+        wait_until(release_time);
+        RST_N = 1'b1;
+        edges = (CLK4 === 1'b1) ? 2 : 3;
+        first_start = edge_time + edges * PERIOD;
         releases++;
+
+        // Check that the counter stays parked until the first P0
         wait_until(release_time + SETTLE);
         check_parked("just after the release");
-        wait_until(first_start - HOLD);
-        check_parked("just before the first rising edge after the release");
+        for (realtime moment = edge_time + HIGH_TIME; moment < first_start; moment += HIGH_TIME)
+            if (moment > release_time) begin
+                wait_until(moment + SETTLE);
+                check_parked($sformatf("CLK4 edge at %t after the release at %t", moment,
+                                       release_time));
+            end
+
+        // Check that P0 starts at the expected rising edge
+        wait_until(first_start + SETTLE);
+        if ({PRE_B, WLEN} !== 2'b11)
+            fail($sformatf("rising edge %0d after the release at %t, {PRE_B,WLEN}", edges,
+                           release_time),
+                 $sformatf("%b", {PRE_B, WLEN}), "11 (P0)");
     endtask
 
-    // Release 1.5 ns after a rising edge, the earliest that the datasheet allows
-    task automatic release_after_rise(output realtime first_start);
-        realtime edge_time;
-        @(posedge CLK4);
-        edge_time = $realtime;
-        wait_until(edge_time + AFTER_RISE);
-        RST_N = 1'b1;
-        first_start = edge_time + PERIOD;
-        check_first_start(edge_time + AFTER_RISE, first_start);
-    endtask
-
-    // Release 1.0 ns before a falling edge, the latest that the datasheet allows
-    // With a 50% duty cycle at 200 MHz this is the same instant as 1.5 ns after the rise.
-    task automatic release_before_fall(output realtime first_start);
-        realtime edge_time;
-        @(posedge CLK4);
-        edge_time = $realtime;
-        wait_until(edge_time + HIGH_TIME - BEFORE_FALL);
-        RST_N = 1'b1;
-        first_start = edge_time + PERIOD;
-        check_first_start(edge_time + HIGH_TIME - BEFORE_FALL, first_start);
-    endtask
-
-    // Release in the low phase, 1.0 ns before the next rising edge
-    // Both datasheet limits hold here too, since the preceding rising edge is 4.0 ns
-    // earlier and the following falling edge 3.5 ns later.
-    task automatic release_in_low_phase(output realtime first_start);
-        realtime edge_time;
-        @(negedge CLK4);
-        edge_time = $realtime;
-        wait_until(edge_time + PERIOD - HIGH_TIME - BEFORE_RISE);
-        RST_N = 1'b1;
-        first_start = edge_time + PERIOD - HIGH_TIME;
-        check_first_start(edge_time + PERIOD - HIGH_TIME - BEFORE_RISE, first_start);
+    task automatic announce(input string what, input int point);
+        $display("reset_tb: %s, release %.3f ns after a rising edge", what, release_offset(point));
     endtask
 
     task automatic assert_reset(input realtime moment);
@@ -180,53 +190,52 @@ module reset_tb;
         RST_N = 1'b0;
         #(SETTLE);
         check_parked("just after RST_N fell");
+        check_cleared("just after RST_N fell");
     endtask
 
     initial begin
         realtime start, edge_time;
         $timeformat(-9, 3, " ns", 0);
 
-        // Leave the inputs unknown until one period before the release
-        $display("reset_tb: reset from power-up with unknown inputs, release 1.5 ns after a rising edge");
+        // Leave the inputs unknown until just over a period before the release
+        announce("reset from power-up with unknown inputs", 0);
         assert_reset(1.0);
-        repeat (3) @(posedge CLK4);
+        repeat (2) @(posedge CLK4);
         drive({1'b1, 4'd5, 16'h3c5a});
-        release_after_rise(start);
+        @(posedge CLK4);
+        release_reset($realtime, 0, start);
         access(start, 1'b1, 4'd5, 16'h3c5a, {1'b0, 4'd5, 16'h0000}, 4);
         start += ACCESS;
         access(start, 1'b0, 4'd5, 16'h0000, {1'b1, 4'd12, 16'ha5a5}, 4);
         start += ACCESS;
 
         // Word 12 is left half written, so it is not read again
-        $display("reset_tb: reset in P1 of a write, release 1.0 ns before a falling edge");
+        announce("reset in P1 of a write", 1);
         access(start, 1'b1, 4'd12, 16'ha5a5, {1'b0, 4'd5, 16'hffff}, 1);
         assert_reset(start + PERIOD + 2.0);
         expected_word[12] = 'x;
         repeat (2) @(posedge CLK4);
-        release_before_fall(start);
+        release_reset($realtime, 1, start);
         access(start, 1'b0, 4'd5, 16'hffff, {1'b1, 4'd3, 16'h0ff0}, 4);
         start += ACCESS;
         access(start, 1'b1, 4'd3, 16'h0ff0, {1'b0, 4'd3, 16'h1111}, 4);
         start += ACCESS;
 
-        $display("reset_tb: reset in P0 of a read before SAEN, release in the low phase");
+        announce("reset in P0 of a read before SAEN", 2);
         access(start, 1'b0, 4'd3, 16'h1111, {1'b0, 4'd3, 16'h2222}, 0);
         assert_reset(start + 0.3);
         repeat (2) @(posedge CLK4);
-        release_in_low_phase(start);
+        release_reset($realtime, 2, start);
         access(start, 1'b0, 4'd3, 16'h2222, {1'b1, 4'd10, 16'h8421}, 4);
         start += ACCESS;
         access(start, 1'b1, 4'd10, 16'h8421, {1'b0, 4'd10, 16'h0000}, 4);
         start += ACCESS;
 
-        $display("reset_tb: 1 ns reset in P2 with no CLK4 edge inside it");
+        announce("1 ns reset in P2 with no CLK4 edge inside it", 3);
         access(start, 1'b0, 4'd10, 16'h0000, {1'b0, 4'd5, 16'h0000}, 2);
         edge_time = start + 2 * PERIOD;
-        assert_reset(edge_time + 0.5);
-        wait_until(edge_time + AFTER_RISE);
-        RST_N = 1'b1;
-        start = edge_time + PERIOD;
-        check_first_start(edge_time + AFTER_RISE, start);
+        assert_reset(edge_time + release_offset(3) - 1.0);
+        release_reset(edge_time, 3, start);
         access(start, 1'b0, 4'd5, 16'h0000, {1'b0, 4'd10, 16'h0000}, 4);
         start += ACCESS;
         access(start, 1'b0, 4'd10, 16'h0000, {1'b0, 4'd10, 16'h0000}, 4);

@@ -1,9 +1,10 @@
 # Controller clock tree as synthesised
 
 # Skip every clock net in CTS
-# The clock buffer and the one gate ahead of the latch enables are the controller's own tree, and
-# the early latch close and the input hold rest on them. CTS would add two buffer levels to each
-# net and close the latches late, so it builds nothing here and the tree is timed as it stands.
+# The netlist's clock buffer drives all 36 flip-flop clock pins of one small block within
+# 0.1 ns of each other at the slow corner, so a tree would remove little skew, while each buffer
+# level that CTS adds delays every phase output after the CLK4 edge, and read access counts
+# from that edge.
 set skipped {}
 foreach net [sta::find_all_clk_nets] {
   cts::set_skip_clock_nets $net
@@ -12,29 +13,4 @@ foreach net [sta::find_all_clk_nets] {
 }
 if { [llength $skipped] == 0 } {
   error "clock_tree: no clock nets found"
-}
-
-# Give the gates in the tree their strongest drive
-# Neither the resizer nor CTS sizes a gate on a clock net, and synthesis leaves the latch enable
-# gate at drive 1 with 21 latch enables to drive.
-foreach net $skipped {
-  foreach iterm [$net getITerms] {
-    if { ![$iterm isOutputSignal] } {
-      continue
-    }
-    set inst [$iterm getInst]
-    set master [[$inst getMaster] getName]
-    if { [$inst isDoNotTouch] || ![regexp {^(.*)_[0-9]+$} $master -> family] } {
-      continue
-    }
-    set drives {}
-    foreach cell [get_lib_cells */${family}_*] {
-      lappend drives [get_name $cell]
-    }
-    set strongest [lindex [lsort -dictionary -unique $drives] end]
-    if { $strongest != "" && $strongest != $master } {
-      replace_cell [get_cells [$inst getName]] $strongest
-      puts "clock_tree: [$inst getName] $master replaced by $strongest"
-    }
-  }
 }

@@ -11,10 +11,19 @@ export DESIGN_NICKNAME = ctrl
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/ctrl.sv
 export SDC_FILE = $(CTRL_FLOW_DIR)/constraint.sdc
 
+# Gate netlist
+# The flow places the netlist of scripts/synth_ctrl.tcl, whose cell-set checks gate it, so the
+# flow's own synthesis is skipped. scripts/flow_ctrl.py synthesises into its work folder and
+# names the netlist in CTRL_SYNTH_NETLIST.
+ifeq ($(strip $(CTRL_SYNTH_NETLIST)),)
+$(error CTRL_SYNTH_NETLIST is not set; run the flow through scripts/flow_ctrl.py)
+endif
+export SYNTH_NETLIST_FILES = $(CTRL_SYNTH_NETLIST)
+
 # Timing corners
-# Both Liberty files are cold. At 1.60 V every cell of the controller is slowest at -40 C. At
-# 1.95 V the hold delays and flip-flops are fastest at -40 C while the clock gates are slower,
-# so hold is tightest there. The kit has no 1.98 V Liberty, and 1.95 V is the nearest.
+# Both Liberty files are cold. At 1.60 V every cell of the controller is slowest at -40 C, and
+# at 1.95 V fastest at -40 C, so hold is tightest there. The kit has no 1.98 V Liberty, and
+# 1.95 V is the nearest.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -24,6 +33,17 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # figures come from each corner alone on extracted parasitics, so it repairs to 0.1 ns.
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
+
+# Cell set
+# As in synthesis, no delay cell may enter the controller, so the repairs use plain buffers.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dly* sky130_fd_sc_hd__clkdly*
+
+# Ports
+# The controller's ports meet the host's drivers and the decoder's line drivers inside the
+# macro, and the constraints give their loads. A port buffer would add a stage to every phase
+# line, and so to read access, and some 50 cells to every whole-macro deck, while the resizer
+# still sizes the cells that drive the ports.
+export DONT_BUFFER_PORTS = 1
 
 # Floorplan
 # The margin keeps the pins on the die edge clear of the via stacks of the grid's edge strap,

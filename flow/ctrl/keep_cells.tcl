@@ -1,9 +1,8 @@
 # Kept kit cells of the controller
 
-# Mark the clock buffer and the hold delays dont_touch
-# The resizer would otherwise remove or resize them, and both the early latch close and the
-# input hold rest on them.
-set kept {sky130_fd_sc_hd__clkbuf_4 1 sky130_fd_sc_hd__clkdlybuf4s50_1 21}
+# Mark the clock buffer dont_touch
+# The resizer would otherwise remove or resize it, and the clock tree is this one buffer.
+set kept {sky130_fd_sc_hd__clkbuf_4 1}
 dict for {master expected} $kept {
   set found 0
   foreach inst [[ord::get_db_block] getInsts] {

@@ -2,7 +2,7 @@
 
 # Clear the dont_touch marks
 # global_connect skips dont_touch instances and would leave the supply pins of the clock buffer
-# and the hold delays unconnected, so the marks are cleared for the grid and set again after it.
+# unconnected, so the marks are cleared for the grid and set again after it.
 set released 0
 foreach inst [[ord::get_db_block] getInsts] {
   if { [$inst isDoNotTouch] } {

@@ -248,22 +248,36 @@ its kit cells, and a behavioural model of the array and columns
 (`benches/logic/macro_model.sv`), which writes a word on WEN, reads on RDEN with SAEN, and
 holds Q between reads. The main testbench writes and reads the checkerboard and its inverse,
 a March C- sequence, back-to-back reads and writes of one word and a mix of random accesses,
-with inputs launched one hold time after the edge and others valid only from exactly setup to
-exactly hold. It checks every read and asserts the phase rules that the circuits rely on: no
-wordline enable while PRE_B is low, RISO_B low only in P0 of reads, WEN only in writes, and
-every phase output changing only at a CLK4 rising edge. The reset testbench releases RST_N
-against CLK4 at the limits of the timing table, in several phases of an access, and counts
-every output that is unknown after reset. The PDK's cell models carry no delays in Icarus, so
-the hold case checks the order of events, not the hold margin of the gates.
+with inputs launched one hold time after the cycle's rising edge and others valid only from
+exactly the setup time before that edge to exactly the hold time after it. Both times are read
+from the `input_setup` and `input_hold` lines of `flow/ctrl/constraint.sdc`, and the bench
+fails if either is missing or garbled. It checks every read and the captured PA, PB and D_L in
+P0 to P2, and asserts the phase rules that the circuits rely on: no wordline enable while PRE_B
+is low, RISO_B low only in P0 of reads, WEN only in writes, PA and PB steady while WLEN is
+high, D_L steady while WEN is high, and every phase output changing only at a CLK4 rising edge.
+
+The reset testbench asserts RST_N at power-up and in P0, P1 and P2 of accesses, and releases
+it at four points a quarter period apart, 0.625, 1.875, 3.125 and 4.375 ns after a CLK4 rising
+edge. The outputs must be parked in P3 with PA, PB and D_L cleared as soon as RST_N falls. They
+must stay parked until the second rising edge after a release while CLK4 is high, or the third
+after a release while it is low, where the first access starts with the inputs presented before
+the release. Every output bit that is unknown once RST_N has fallen is counted. The PDK's cell
+models carry no delays in Icarus, so the setup and hold cases check which edge captures the
+inputs, not the margins of the gates.
 
 `make flow` runs the controller through the PDK's stock OpenROAD flow for sky130hd
-(`flow/ctrl/`, `scripts/flow_ctrl.py`), then times the routed design at the slow
-(ss_n40C_1v60, maximum RC) and fast (ff_n40C_1v95, minimum RC) corners one at a time with a
-5% derate. Clock tree synthesis builds nothing, because the clock buffer and the one gate
-ahead of the latch enables are the controller's own tree, and the flow's `make lvs`, which
-fails as installed, is not run. The input latches are timed late by OpenSTA, which opens them
-at the CLK4 falling edge, while PRE_B opens them when P3 starts, and the slow corner's slack
-is not met.
+(`flow/ctrl/`, `scripts/flow_ctrl.py`) as the flow bench does, then times the routed design
+at the slow (ss_n40C_1v60, maximum RC) and fast (ff_n40C_1v95, minimum RC) corners one at a
+time with a 5% derate. The flow places the netlist of `scripts/synth_ctrl.tcl`, whose cell-set
+checks gate it, with no port buffers and no delay cells. Clock tree synthesis builds nothing,
+because the netlist's one clock buffer drives all 36 flip-flops, and the flow's `make lvs`,
+which fails as installed, is not run. The constraints launch A, WE and D from a host clock at
+the access rate, aligned with P0, and check them against the CLK4 falling edge in mid P3
+(setup) and the one an access earlier (hold). The bench prints the worst setup and hold path
+at each corner, the setup and hold that A, WE and D need at the cycle's edge at each corner
+(`input_setup_slow_ns` and so on), and the number of instances in which its final netlist
+differs from `build/ctrl/ctrl_final.v`, the netlist that the whole-macro decks simulate
+(`netlist_differences`).
 
 | Check | Result |
 |---|---|
@@ -351,7 +365,7 @@ host may launch the next access's inputs from registers clocked by that same edg
 
 | Target | What it does |
 |---|---|
-| `make build` | synthesises the controller into `build/ctrl/ctrl.sp`, draws the layout and checks the generated netlists |
+| `make build` | runs the controller's flow in `build/flow` and converts its final netlist into `build/ctrl/ctrl.sp` (`make ctrl` alone), draws the layout and checks the generated netlists |
 | `make gds` | draws the bitcell, senseamp and column into `build/gds/` |
 | `make plot` | draws them and plots the column into `doc/column_layout.png` |
 | `make column` | draws them, then runs `signoff run` on the three drawn blocks' configurations (DRC, LVS, extraction and each block's own row) |
@@ -366,7 +380,7 @@ host may launch the next access's inputs from registers clocked by that same edg
 | `make model CORNER=ss TEMP=-40` | the read-failure model at one corner on the extraction, against the column read (`ROWS` sets the row count) |
 | `make power-breakdown CORNER=...` | the power bench on the extracted column, its VDD energy split by function into `runs/power_breakdown.md` (outside CI) |
 | `make logic` | the controller's self-checking Icarus bench and reset test |
-| `make flow` | the controller through the stock OpenROAD flow, timed at its slow and fast corners |
+| `make flow` | builds the controller netlist, then runs the flow bench in `build/flow_bench`: the controller through the stock OpenROAD flow, timed at its slow and fast corners and compared with `build/ctrl/ctrl_final.v` |
 | `make waves CORNER=...` | one column read with its waveforms, plotted into `doc/read_waves.png` |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` in `build/signoff/` |
 | `make test` | pytest, then `signoff run` on every configuration |
