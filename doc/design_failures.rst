@@ -269,7 +269,16 @@ can express as a clock edge through the enable gate, and the real input path
 leaves no margin at 1.60 V, -40 C with a 5% derate. A fix needs a controller
 whose latch enable opens on a clock edge, or a longer input setup together
 with it. Either changes the controller that every whole-macro bench simulates,
-so the row stays unmet and pending with -0.721 ns.
+so the row stayed unmet and pending with -0.721 ns.
+
+Fix: the latches and the 21 hold delays gave way to flip-flops that capture A
+(predecoded), WE and D at the CLK4 falling edge in mid P3, behind an enable
+flip-flop set in mid P2, so every input path starts and ends at an edge that
+OpenSTA times. The constraints launch the inputs from a host clock at the access
+rate and set the setup to 3.4 ns, the smallest 0.1 ns step that the slow corner
+meets. ``make flow`` on the reworked controller gave +0.060 ns at the slow corner
+and +0.185 ns at the fast one, with the inputs needing 3.34 ns of setup at
+ss_n40C_1v60.
 
 CI over its CPU-time aim on the extracted column (make test, 8 cores)
 ---------------------------------------------------------------------

@@ -386,30 +386,20 @@ def bench_window(deck_text):
 
 
 def clock_period(deck_text):
-    """Period of the bench's clock source, from the rising edges of its PWL."""
-    found = [re.match(rf"(?i)^\s*{CLOCK_SOURCE}\s+\S+\s+\S+\s+pwl\s*\((.*)\)\s*$", line)
+    """Period of the bench's clock source, the last field of its PULSE."""
+    found = [re.match(rf"(?i)^\s*{CLOCK_SOURCE}\s+\S+\s+\S+\s+pulse\s*\((.*)\)\s*$", line)
              for line in top_level(logical_lines(deck_text))]
     found = [match for match in found if match]
+    name = CLOCK_SOURCE.capitalize()
     if len(found) != 1:
-        raise BreakdownError(f"expected one PWL source {CLOCK_SOURCE.capitalize()} in the deck, found {len(found)}")
-    words = found[0][1].split()
-    if len(words) < 4 or len(words) % 2:
-        raise BreakdownError(f"the PWL of {CLOCK_SOURCE.capitalize()} is not a list of time and value pairs")
-
-    def low(value):
-        try:
-            return spice_number(value) == 0
-        except BreakdownError:
-            return False
-
-    points = [(spice_number(words[index]), low(words[index + 1])) for index in range(0, len(words), 2)]
-    rises = [time for (_, before), (time, now) in zip(points, points[1:]) if before and not now]
-    if len(rises) < 2:
-        raise BreakdownError(f"{CLOCK_SOURCE.capitalize()} rises {len(rises)} times, too few for a period")
-    periods = [later - earlier for earlier, later in zip(rises, rises[1:])]
-    if max(periods) - min(periods) > 1e-12:
-        raise BreakdownError(f"{CLOCK_SOURCE.capitalize()} has periods from {min(periods):.4g} to {max(periods):.4g} s")
-    return periods[0]
+        raise BreakdownError(f"expected one PULSE source {name} in the deck, found {len(found)}")
+    words = found[0][1].replace(",", " ").split()
+    if len(words) != 7:
+        raise BreakdownError(f"the PULSE of {name} must give V1 V2 TD TR TF PW PER, found {len(words)} fields")
+    rise, fall, width, period = (spice_number(word) for word in words[3:])
+    if not period > 0 or min(rise, fall, width) < 0 or rise + fall + width > period:
+        raise BreakdownError(f"the PULSE of {name} has edges and width that do not fit its period of {period:.4g} s")
+    return period
 
 
 def window_cycles(window, period):

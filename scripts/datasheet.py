@@ -29,9 +29,13 @@ FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 NOT_IN_RUN = "not in this run"
 
 # Rows shown outside the electrical table
-TIMING_ROWS = ["read_access", "read_access_fast", "precharge_release", "input_hold"]
+TIMING_ROWS = ["read_access", "read_access_fast", "precharge_release", "input_setup", "input_hold"]
 POWER_ROWS = ["power", "power_errors"]
-LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "flow_slack_slow", "flow_slack_fast"]
+LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "flow_slack_slow", "flow_slack_fast",
+              "ctrl_netlist"]
+
+# Input timing that the flow bench prints for each of its corners
+FLOW_CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95"}
 
 # Command benches that simulate no cell of the run
 COMMAND_NETLISTS = {
@@ -573,7 +577,14 @@ def write_datasheet(runs, doc, run_name, allow_no_model=False):
     # Area from the layout's floorplan and the run's LVS box
     area = layout_area(runs)
 
-    text = compose(readme, rows, corners, captions, pending, run_name, vddc, area)
+    # Input setup and hold that the flow's timing gives at each corner
+    flow_inputs = None
+    flow = find_row(rows, "flow_slack_slow")
+    if flow.judged:
+        folder = run_folder(runs / MAIN / "spec", "flow", flow.values[0][1])
+        flow_inputs = flow_input_timing(folder / "command.log")
+
+    text = compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow_inputs)
     path = doc / "datasheet.md"
     path.write_text("\n".join(text) + "\n")
     print(f"datasheet: wrote {path}", flush=True)
@@ -596,7 +607,7 @@ def layout_area(runs):
             "rows": array.ROWS, "boxes": boxes}
 
 
-def compose(readme, rows, corners, captions, pending, run_name, vddc, area):
+def compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow_inputs):
     diagram, ports, timing = readme
     by_name = {(row.config, row.name): row for row in rows}
     shown = set()
@@ -641,12 +652,16 @@ def compose(readme, rows, corners, captions, pending, run_name, vddc, area):
         "One access takes four CLK4 periods, P0 to P3, and starts at the CLK4 rising edge that begins P0."
         " The wordline rises in P0. In a read, the sense amplifiers fire and Q is updated within P0, and in"
         " a write the cells are written by the end of P1. The wordline falls in P2, and P3 precharges the"
-        " bitlines and the sense amplifier nodes. A, WE and D are latched at the edge that begins P0, so you"
-        " can launch the next access's inputs from registers clocked by that same edge. Q holds the last"
-        " read data through writes and precharge.",
+        " bitlines and the sense amplifier nodes. A, WE and D are captured at the CLK4 falling edge in the"
+        " middle of P3, half a period before the access starts, so you can launch the next access's inputs"
+        " from registers clocked at the access rate by the edge that starts the present access. Q holds the"
+        " last read data through writes and precharge.",
         "",
-        "RST_N parks the controller in precharge with every enable off. The first CLK4 rising edge after"
-        " RST_N rises starts P0 of the first access.",
+        "RST_N clears the controller at once when it falls and parks it in precharge with every enable off."
+        " Its release passes a two-flip-flop synchroniser, so it may come at any time. The first P0 starts"
+        " at the second CLK4 rising edge after RST_N rises if it rises while CLK4 is high, and at the third"
+        " if it rises while CLK4 is low. The inputs of that first access are captured at the falling edge"
+        " just before it, with the same setup and hold as every access.",
         "",
     ]
     text += image(WAVES_PNG, "Read waveforms of one column", captions["waves"])
@@ -657,6 +672,8 @@ def compose(readme, rows, corners, captions, pending, run_name, vddc, area):
         "",
     ]
     text += timing_lines(timing, by_name)
+    text += [""]
+    text += flow_input_lines(flow_inputs, run_name)
     text += [
         "",
         f"The timing rows below come from {run_name}. Min, Typical and Max are the least value, the value at"
@@ -770,6 +787,39 @@ def compose(readme, rows, corners, captions, pending, run_name, vddc, area):
     return text
 
 
+def flow_input_timing(path):
+    """{corner: (setup, hold)} in ns that A, WE and D need at the cycle's edge, from the flow bench."""
+    figures = parse_figures(path, "the flow bench")
+    timing = {}
+    for corner in FLOW_CORNERS:
+        pair = []
+        for kind in ("setup", "hold"):
+            values = figures.get(f"input_{kind}_{corner}_ns")
+            if not values or len(values) != 1:
+                raise DatasheetError(f"{path}: the flow bench prints input_{kind}_{corner}_ns"
+                                     f" {len(values or [])} times, not once")
+            pair.append(values[0])
+        timing[corner] = tuple(pair)
+    return timing
+
+
+def flow_input_lines(flow_inputs, run_name):
+    """What the inputs need at each of the flow's corners, against the datasheet's values."""
+    if flow_inputs is None:
+        return [f"The flow bench is not in {run_name}, so the inputs' own setup and hold are not given.", ""]
+    lines = [
+        f"The setup and hold above are the constraints of the controller's flow. Its timing of the routed"
+        f" controller in {run_name}, with a 5% derate, gives what A, WE and D need at the cycle's edge at each"
+        f" of its corners. A negative hold means that the inputs may change before the edge.",
+        "",
+        "| Flow corner | Liberty | Setup needed | Hold needed |",
+        "|---|---|---|---|",
+    ]
+    for corner, (setup, hold) in flow_inputs.items():
+        lines.append(f"| {corner} | {FLOW_CORNERS[corner]} | {setup:.3f} ns | {hold:.3f} ns |")
+    return lines + [""]
+
+
 def table_lines(table):
     lines = ["| " + " | ".join(table[0]) + " |", "|" + "---|" * len(table[0])]
     return lines + ["| " + " | ".join(row) + " |" for row in table[1:]]
@@ -778,11 +828,17 @@ def table_lines(table):
 def timing_lines(timing, by_name):
     """The README's interface timing with the rows that check each line."""
     checks = [
-        ("setup", ["input_hold"], "the access bench, which sets A, WE and D one setup time before each edge", ""),
-        ("hold", ["input_hold"], "the access bench, which changes A, WE and D one hold time after each edge", ""),
-        ("rst_n rising", [], "no row", ""),
+        ("setup", ["flow_slack_slow", "flow_slack_fast", "input_setup"],
+         "the flow's timing at both corners, and the access bench, whose first read takes A, WE and D exactly"
+         " one setup time before its edge", ""),
+        ("hold", ["flow_slack_slow", "flow_slack_fast", "input_hold"],
+         "the flow's timing at both corners, and the access bench, whose second read holds A, WE and D until"
+         " one hold time after its edge", ""),
+        ("rst_n rising", ["logic_reset"], "the reset test, which releases RST_N at four points a quarter period"
+         " apart", ""),
         ("first p0", ["function", "logic_reset"],
-         "the macro bench, whose first access starts on the first edge after RST_N rises, and the reset test", ""),
+         "the reset test, and the whole-macro benches, which release RST_N in the high half of a CLK4 period and"
+         " start their first access on the second rising edge after it", ""),
         ("read access", ["read_access"], "the access bench", "in the timing rows below"),
     ]
     lines = ["| Requirement | Value | Checked by | Result |", "|---|---|---|---|"]

@@ -1,23 +1,65 @@
 #!/usr/bin/env python3
 """Whole-macro testbench writer"""
 
+import math
+import os
+import re
 import sys
 from pathlib import Path
 
 from gen_netlists import body
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CONSTRAINTS = ROOT / "flow" / "ctrl" / "constraint.sdc"
 
 CLOCK_NS = 5.0
 CYCLE_NS = 4 * CLOCK_NS
-FIRST_EDGE_NS = 10.0
-RESET_RELEASE_NS = 6.5
-SETUP_NS = 2.5
-HOLD_NS = 0.1
 EDGE_NS = 0.05
+RESET_RELEASE_NS = 1.25
 SAMPLE_NS = 14.0
+STOP_MARGIN_NS = 1.0
 WORDS = 16
 BITS = 16
+
+
+class TimingError(Exception):
+    pass
+
+
+def input_timing(path=None):
+    """Input setup and hold to the cycle's rising edge, in ns, as the constraints give them."""
+    path = path or CONSTRAINTS
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TimingError(f"cannot read {path}: {error.strerror}") from None
+    values = {}
+    for name in ("input_setup", "input_hold"):
+        lines = re.findall(rf"(?m)^set {name}\b.*$", text)
+        if len(lines) != 1:
+            raise TimingError(f"{path} must set {name} once, found {len(lines)} lines")
+        match = re.match(rf"^set {name} ([0-9.]+)\s*$", lines[0])
+        try:
+            value = float(match[1]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not value >= 0:
+            raise TimingError(f"{path}: garbled line {lines[0]!r}, expected 'set {name} <ns>'")
+        values[name] = value
+    setup, hold = values["input_setup"], values["input_hold"]
+    if not 0 < setup < first_p0() - EDGE_NS or setup + hold >= CYCLE_NS:
+        raise TimingError(f"{path}: input_setup {setup} and input_hold {hold} ns do not fit a {CYCLE_NS:g} ns"
+                          f" cycle whose first edge is at {first_p0():g} ns")
+    return setup, hold
+
+
+def first_p0(release=RESET_RELEASE_NS):
+    """The first P0 is the second CLK4 rising edge after a release in the high half of a period."""
+    start = math.floor(release / CLOCK_NS) * CLOCK_NS
+    if not EDGE_NS < release - start < CLOCK_NS / 2 - EDGE_NS:
+        raise TimingError(f"the reset release at {release:g} ns is not in the high half of a CLK4 period")
+    return start + 2 * CLOCK_NS
 
 
 def checkerboard(word, bit):
@@ -25,7 +67,7 @@ def checkerboard(word, bit):
 
 
 def edge(n):
-    return FIRST_EDGE_NS + CYCLE_NS * n
+    return first_p0() + CYCLE_NS * n
 
 
 def pwl(points):
@@ -33,37 +75,22 @@ def pwl(points):
     return f"pwl({text})"
 
 
-def window_pwl(values, stop_ns):
-    """Each value is valid from one setup time before its edge to one hold time after.
+def level_text(bit, texts=None):
+    if texts:
+        return texts[bit]
+    return "{vdd}" if bit else "0"
 
-    Outside that window the source drives the complement, so a latch that opens early
-    or closes late captures a wrong value.
-    """
-    def level(bit, expression=None):
-        return expression[bit] if expression else ("{vdd}" if bit else "0")
 
-    points = []
-    last = None
-    for n, (bit, expression) in enumerate(values):
-        start = edge(n) - SETUP_NS
-        stop = edge(n) + HOLD_NS
-        before = level(1 - bit, expression)
-        if last is None:
-            points.append((0.0, before))
-        else:
-            points.append((start - EDGE_NS, before))
-        points.append((start - EDGE_NS, before))
-        points.append((start, level(bit, expression)))
-        points.append((stop, level(bit, expression)))
-        points.append((stop + EDGE_NS, before))
-        last = bit
-    points.append((stop_ns, points[-1][1]))
-    cleaned = []
-    for t, v in points:
-        if cleaned and t <= cleaned[-1][0]:
-            t = cleaned[-1][0] + 0.001
-        cleaned.append((t, v))
-    return pwl(cleaned)
+def steps_pwl(first, steps, stop_ns, texts=None):
+    """Level first from time 0, then each (time, level) step as a ramp centred on its time."""
+    points = [(0.0, level_text(first, texts))]
+    level = first
+    for time, new in steps:
+        if new != level:
+            points += [(time - EDGE_NS / 2, level_text(level, texts)), (time + EDGE_NS / 2, level_text(new, texts))]
+            level = new
+    points.append((stop_ns, level_text(level, texts)))
+    return pwl(points)
 
 
 def host_pwl(levels, stop_ns, texts=None):
@@ -71,18 +98,8 @@ def host_pwl(levels, stop_ns, texts=None):
 
     D changes in mid-period, so every launch is clean.
     """
-    def level(bit):
-        if texts:
-            return texts[bit]
-        return "{vdd}" if bit else "0"
-
-    points = [(0.0, level(levels[0]))]
-    for k in range(1, len(levels)):
-        if levels[k] != levels[k - 1]:
-            t = CLOCK_NS * k - CLOCK_NS / 2
-            points += [(t, level(levels[k - 1])), (t + EDGE_NS, level(levels[k]))]
-    points.append((stop_ns, points[-1][1]))
-    return pwl(points)
+    steps = [(CLOCK_NS * k - CLOCK_NS / 2, levels[k]) for k in range(1, len(levels))]
+    return steps_pwl(levels[0], steps, stop_ns, texts)
 
 
 def launches(values, mode):
@@ -99,30 +116,27 @@ def launches(values, mode):
     for k in range(edges):
         t = k * CLOCK_NS
         if mode == "once":
-            n = 0 if t < FIRST_EDGE_NS else int((t - FIRST_EDGE_NS) // CYCLE_NS) + 1
+            n = 0 if t < edge(0) else int((t - edge(0)) // CYCLE_NS) + 1
             levels.append(values[min(n, last)])
-        elif t < FIRST_EDGE_NS - CLOCK_NS:
+        elif t < edge(0) - CLOCK_NS:
             levels.append(1 - values[0])
         else:
-            m = int((t - FIRST_EDGE_NS + CLOCK_NS) // CYCLE_NS)
+            m = int((t - edge(0) + CLOCK_NS) // CYCLE_NS)
             own_p3 = abs(t - (edge(m) - CLOCK_NS)) < 1e-6
             levels.append(values[min(m, last)] if own_p3 else 1 - values[min(m, last)])
     return levels
 
 
-def clock_pwl(stop_ns):
-    points = [(0.0, "0")]
-    t = CLOCK_NS
-    while t < stop_ns:
-        points += [(t, "0"), (t + EDGE_NS, "{vdd}"),
-                   (t + CLOCK_NS / 2, "{vdd}"), (t + CLOCK_NS / 2 + EDGE_NS, "0")]
-        t += CLOCK_NS
-    return pwl(points)
+def clock_pulse():
+    """CLK4 high from time 0, its rising edges centred on multiples of the period."""
+    low = CLOCK_NS / 2 - EDGE_NS
+    return (f"pulse({{vdd}} 0 {CLOCK_NS / 2 - EDGE_NS / 2:.3f}n {EDGE_NS * 1e3:g}p {EDGE_NS * 1e3:g}p"
+            f" {low:.3f}n {CLOCK_NS:g}n)")
 
 
-def header(title, cycles, stimulus, data_levels=None):
-    """Supplies, sources through kit buffers, the macro and its output loads."""
-    stop_ns = edge(len(cycles)) + 1.0
+def header(title, stop_ns):
+    """Supplies, clock and reset through kit buffers."""
+    release = RESET_RELEASE_NS
     lines = [title, "", ".include ../cells/maysram16.sp", ""]
     lines += ["* go straight to gmin stepping: plain Newton never finds the whole macro's operating",
               "* point, and its 100 failed iterations cost up to a minute a run",
@@ -131,47 +145,51 @@ def header(title, cycles, stimulus, data_levels=None):
               "* the macro, its controller and the bench drivers each have their own source",
               "Vdd vdd 0 {vdd}", "Vddc vddc 0 {vdd}", "Vbench vbench 0 {vdd}", ""]
     lines += ["* clock and reset",
-              f"Vclk clk_src 0 {clock_pwl(stop_ns)}",
-              f"Vrst rst_src 0 pwl(0 0 {RESET_RELEASE_NS - EDGE_NS:.3f}n 0 {RESET_RELEASE_NS:.3f}n {{vdd}})",
-              "Xbclk clk_src 0 0 vbench vbench clk4 sky130_fd_sc_hd__buf_2",
+              "* RST_N is low at the operating point, which clears every controller flip-flop, and rises",
+              f"* in the high half of the first CLK4 period, so the first P0 starts at {first_p0():g} ns",
+              f"Vclk clk_src 0 {clock_pulse()}",
+              f"Vrst rst_src 0 pwl(0 0 {release - EDGE_NS / 2:.3f}n 0 {release + EDGE_NS / 2:.3f}n {{vdd}})",
+              "Xbclk clk_src 0 0 vbench vbench clk4 sky130_fd_sc_hd__clkbuf_2",
               "Xbrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2", ""]
+    return lines
 
+
+def input_signals(cycles):
+    """(name, value in each cycle) of WE, A and D."""
     signals = [("we", [1 if c[0] == "w" else 0 for c in cycles])]
     signals += [(f"a{bit}", [(c[1] >> bit) & 1 for c in cycles]) for bit in range(4)]
     signals += [(f"d{bit}", [(c[2] >> bit) & 1 for c in cycles]) for bit in range(BITS)]
-    if stimulus == "window":
-        lines.append("* inputs, valid from one setup time before each edge to one hold time after it")
-        for name, values in signals:
-            levels = data_levels if name.startswith("d") else None
-            source = window_pwl([(v, levels) for v in values], stop_ns)
-            lines.append(f"V{name} {name}_src 0 {source}")
-            lines.append(f"Xb{name} {name}_src 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
-    else:
-        if stimulus == "host_window":
-            lines += ["* inputs from host registers on the CLK4 pin",
-                      "* each value is launched at the edge that starts its P3 and replaced on the cycle's",
-                      "* own edge, so hold is tested against a real clk-to-q"]
-        else:
-            lines += ["* inputs from host registers on the CLK4 pin, launched once a cycle"]
-        for name, values in signals:
-            levels = launches(values, "window" if stimulus == "host_window" else "once")
-            texts = data_levels if name.startswith("d") else None
-            source = host_pwl(levels, stop_ns, texts)
-            lines.append(f"V{name} {name}_next 0 {source}")
-            lines.append(f"Xh{name} clk4 {name}_next 0 0 vbench vbench {name} sky130_fd_sc_hd__dfxtp_1")
-    lines.append("")
+    return signals
 
+
+def host_inputs(cycles, mode, stop_ns, data_levels=None):
+    """WE, A and D from kit flip-flops clocked by the CLK4 pin."""
+    if mode == "window":
+        lines = ["* inputs from host registers on the CLK4 pin",
+                 "* each value is launched at the edge that starts its P3 and replaced on the cycle's",
+                 "* own edge, so an input captured outside P3 reads the complement"]
+    else:
+        lines = ["* inputs from host registers on the CLK4 pin, launched once a cycle"]
+    for name, values in input_signals(cycles):
+        texts = data_levels if name.startswith("d") else None
+        source = host_pwl(launches(values, mode), stop_ns, texts)
+        lines.append(f"V{name} {name}_next 0 {source}")
+        lines.append(f"Xh{name} clk4 {name}_next 0 0 vbench vbench {name} sky130_fd_sc_hd__dfxtp_1")
+    return lines + [""]
+
+
+def macro_and_loads():
     # The macro's body stands at the deck's top level, as the top-level subcircuit holds it,
     # because signoff maps the inner nets of a drawn column (xcol0.xc0.q) to its extraction
     # only for a column instantiated in the deck itself.
-    lines += ["* macro, the body of the maysram16 subcircuit on the bench's nets"]
+    lines = ["* macro, the body of the maysram16 subcircuit on the bench's nets"]
     lines += body(vss="0") + [""]
     lines.append("* output loads, a flip-flop D pin and 5 fF of wire")
     for bit in range(BITS):
         lines.append(f"Xlq{bit} 0 q{bit} 0 0 vbench vbench lq{bit} sky130_fd_sc_hd__dfxtp_1")
         lines.append(f"Cq{bit} q{bit} 0 5f")
     lines.append("")
-    return lines, stop_ns
+    return lines
 
 
 def initial_state(cell_value, output_value):
@@ -242,8 +260,11 @@ def macro():
     title = "maysram16 checkerboard write and read-back"
     # data level pair (for a 0 bit, for a 1 bit) follows the inverse-pattern switch
     levels = {0: "{vdd*inverse}", 1: "{vdd*(1-inverse)}"}
-    lines, stop_ns = header(title, cycles, "host_window", levels)
+    stop_ns = edge(len(cycles)) + STOP_MARGIN_NS
+    lines = header(title, stop_ns)
     lines = lines[:2] + [".param inverse=0", ""] + lines[2:]
+    lines += host_inputs(cycles, "window", stop_ns, levels)
+    lines += macro_and_loads()
     lines += ["* pattern switch, read back by the checks",
               "Vinverse inverse_level 0 {inverse}", "Rinverse inverse_level 0 1k", ""]
 
@@ -272,17 +293,31 @@ def macro():
     return "\n".join(lines)
 
 
-def access():
+def access(setup, hold):
     far = WORDS - 1
     pattern = word_value(0)
     inverse = pattern ^ 0xFFFF
-    cycles = [("w", far, pattern), ("r", far, pattern), ("r", 0, inverse)]
-    lines, stop_ns = header("maysram16 read access and split at SAEN", cycles, "window")
+    reads = [("r", far, pattern), ("r", 0, inverse)]
+    stop_ns = edge(1) + SAMPLE_NS + STOP_MARGIN_NS
+    lines = header("maysram16 read access and split at SAEN", stop_ns)
 
-    # word 0 starts at the value its read expects, word 15 at the complement of its write
+    # setup case, then hold case
+    lines += ["* inputs through kit buffers",
+              f"* the sources switch from the complement to the word {far} read exactly {setup:g} ns before its edge,",
+              f"* and hold the word 0 read until {hold:g} ns after its edge, then switch to the complement"]
+    names = []
+    for name, (first, second) in input_signals(reads):
+        steps = [(edge(0) - setup, first), (edge(0) + hold, second), (edge(1) + hold, 1 - second)]
+        lines.append(f"V{name} {name}_src 0 {steps_pwl(1 - first, steps, stop_ns)}")
+        lines.append(f"Xb{name} {name}_src 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
+        names.append(name)
+    lines.append("")
+    lines += macro_and_loads()
+
+    # word 15 and word 0 hold complementary data, the rest the checkerboard
     def cell_value(word, column):
-        bit = (inverse >> column) & 1 if word == 0 else checkerboard(word, column)
-        return ("{vdd}", "0") if bit else ("0", "{vdd}")
+        value = {far: pattern, 0: inverse}.get(word, word_value(word))
+        return ("{vdd}", "0") if (value >> column) & 1 else ("0", "{vdd}")
 
     # start Q opposite to the first read, so every bit switches on both reads
     def output_value(column):
@@ -290,16 +325,14 @@ def access():
         return ("0", "{vdd}") if bit else ("{vdd}", "0")
 
     lines += initial_state(cell_value, output_value)
-    saves = ([f"v(q{i})" for i in range(BITS)] + ["v(clk4)", "v(vdd)", "v(wlenc)", "v(pre_b)",
-                                                  "v(wl0)", f"v(wl{far})", "v(dwl)"]
+    saves = ([f"v(q{i})" for i in range(BITS)] + [f"v({name})" for name in names]
+             + ["v(clk4)", "v(vdd)", "v(wlenc)", "v(pre_b)", "v(wl0)", f"v(wl{far})", "v(dwl)"]
              + [f"v(xcol{c}.{node})" for c in range(BITS)
                 for node in ("saen", "bl", "blb", "sao", "saob")])
     lines += control_start(stop_ns, saves, step_ps=10)
-    lines.append("let errors = 0")
-    lines.append("let tmax = 0")
-    lines.append("let smin = 10")
-    for n in (1, 2):
-        kind, address, value = cycles[n]
+    lines += ["let setup_errors = 0", "let read_errors = 0", "let tmax = 0", "let smin = 10"]
+    for n, label in ((0, "setup_errors"), (1, "read_errors")):
+        _, address, value = reads[n]
         t0 = edge(n)
         lines += ["", f"* read of word {address}",
                   f"meas tran tedge{n} when v(clk4)=half rise=1 td={t0 - 1:.3f}n"]
@@ -311,10 +344,18 @@ def access():
             lines.append(f"let split = abs(v(xcol{column}.bl) - v(xcol{column}.blb))")
             lines.append(f"meas tran sp{n}_{column} find split at=ts{n}_{column}")
             lines.append(f"let smin = min(smin, sp{n}_{column})")
-        lines += read_checks(n, lambda bit, v=value: str((v >> bit) & 1))
+        lines += read_checks(n, lambda bit, v=value: str((v >> bit) & 1), label)
 
-    # stage times of the last read, word 0, far column 15
-    t0 = edge(2)
+    # setup and hold as the macro's pins see them, after the bench's buffers
+    lines += ["", "* input setup and hold at the pins", "let last_in = 0", "let first_out = 1"]
+    for name in names:
+        lines += [f"meas tran tin_{name} when v({name})=half cross=1 td={max(0.0, edge(0) - setup - 1):.3f}n",
+                  f"let last_in = max(last_in, tin_{name})",
+                  f"meas tran tout_{name} when v({name})=half cross=1 td={edge(1):.3f}n",
+                  f"let first_out = min(first_out, tout_{name})"]
+
+    # stage times of the word 0 read, far column 15
+    t0 = edge(1)
     lines += ["", "* stage times of the word 0 read, far column",
               f"meas tran t_wlenc when v(wlenc)=half rise=1 td={t0:.3f}n",
               f"meas tran t_wl when v(wl0)=half rise=1 td={t0:.3f}n",
@@ -325,15 +366,20 @@ def access():
               f"meas tran t_sa when sasum=1.5*vsupply fall=1 td={t0:.3f}n",
               "let t_access_ns = tmax*1e9",
               "let split_mv = smin*1e3",
-              "let clk_to_wlen_ns = (t_wlenc - tedge2)*1e9",
+              "let pin_setup_ns = (tedge0 - last_in)*1e9",
+              "let pin_hold_ns = (first_out - tedge1)*1e9",
+              "let clk_to_wlen_ns = (t_wlenc - tedge1)*1e9",
               "let wlen_to_wl_ns = (t_wl - t_wlenc)*1e9",
               "let wl_to_saen_ns = (t_saen - t_wl)*1e9",
               "let saen_to_sa_ns = (t_sa - t_saen)*1e9",
-              "let sa_to_q_ns = (tedge2 + tmax - t_sa)*1e9",
+              "let sa_to_q_ns = (tedge1 + tmax - t_sa)*1e9",
               "let pre_to_wl_ns = (t_wl_start - t_pre)*1e9",
               'echo "t_access_ns = $&t_access_ns"',
               'echo "split_mv = $&split_mv"',
-              'echo "read_errors = $&errors"',
+              'echo "setup_errors = $&setup_errors"',
+              'echo "read_errors = $&read_errors"',
+              'echo "pin_setup_ns = $&pin_setup_ns"',
+              'echo "pin_hold_ns = $&pin_hold_ns"',
               'echo "clk_to_wlen_ns = $&clk_to_wlen_ns"',
               'echo "wlen_to_wl_ns = $&wlen_to_wl_ns"',
               'echo "wl_to_saen_ns = $&wl_to_saen_ns"',
@@ -354,7 +400,10 @@ def power():
         value = patterns[index % 2]
         written[word] = value
         cycles += [("w", word, value), ("r", word, value)]
-    lines, stop_ns = header("maysram16 supply power, alternating write and read", cycles, "host_once")
+    stop_ns = edge(len(cycles)) + STOP_MARGIN_NS
+    lines = header("maysram16 supply power, alternating write and read", stop_ns)
+    lines += host_inputs(cycles, "once", stop_ns)
+    lines += macro_and_loads()
 
     def cell_value(word, column):
         bit = (written.get(word, 0) >> column) & 1
@@ -395,8 +444,14 @@ def power():
 
 
 def main():
+    try:
+        setup, hold = input_timing()
+    except TimingError as error:
+        sys.exit(f"gen_benches: error: {error}")
+    print(f"gen_benches: input setup {setup:g} ns and hold {hold:g} ns from {os.path.relpath(CONSTRAINTS, ROOT)},"
+          f" first P0 at {first_p0():g} ns")
     note = "* Generated by scripts/gen_benches.py; edit the script, not this file.\n"
-    for name, text in (("macro", macro()), ("access", access()), ("power", power())):
+    for name, text in (("macro", macro()), ("access", access(setup, hold)), ("power", power())):
         title, rest = text.split("\n", 1)
         path = BENCHES / f"{name}.sp"
         path.write_text(title + "\n" + note + rest)

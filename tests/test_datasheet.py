@@ -208,6 +208,41 @@ def test_png_truncated(tmp_path):
         datasheet_plots.read_png_tags(path)
 
 
+# Flow bench's input timing
+
+FLOW_LOG = """flow_ctrl: slow: setup 0.0595 ns
+violations = 0
+slack_slow_ns = 0.0595
+slack_fast_ns = 0.1853
+input_setup_slow_ns = 3.3405
+input_hold_slow_ns = -1.8658
+input_setup_fast_ns = 2.6045
+input_hold_fast_ns = -2.2506
+"""
+
+
+def test_flow_input_timing(tmp_path):
+    path = write(tmp_path / "command.log", FLOW_LOG)
+    timing = datasheet.flow_input_timing(path)
+    assert timing == {"slow": (3.3405, -1.8658), "fast": (2.6045, -2.2506)}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("input_hold_fast_ns = -2.2506\n", ""),
+    ("input_setup_slow_ns = 3.3405", "input_setup_slow_ns = 3.3.405"),
+    ("input_setup_slow_ns = 3.3405\n", "input_setup_slow_ns = 3.3405\ninput_setup_slow_ns = 3.1\n"),
+])
+def test_flow_input_timing_garbled(tmp_path, old, new):
+    path = write(tmp_path / "command.log", FLOW_LOG.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match="flow bench"):
+        datasheet.flow_input_timing(path)
+
+
+def test_flow_input_timing_missing(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.flow_input_timing(tmp_path / "command.log")
+
+
 # A whole run
 
 def step_butterfly(trip_a, trip_b):
@@ -286,6 +321,11 @@ def run(tmp_path):
     write(runs / "maysram16" / "spec" / "power" / "tt" / "cells.spice", cells("power", column))
     values["maysram16"].append(("power", "tt", 335.4, "uW"))
 
+    # Flow bench with unequal input timing at its two corners
+    write(runs / "maysram16" / "spec" / "flow" / "tt" / "command.log", FLOW_LOG)
+    for name, value in (("flow_violations", 0), ("flow_slack_slow", 0.06), ("flow_slack_fast", 0.19)):
+        values["maysram16"].append((name, "tt", value, "ns"))
+
     # Drawn blocks alone
     write(runs / "column" / "spec" / "column_read" / "tt" / "cells.spice", cells("column_read", [("column", True)]))
     values["column"].append(("column_split", "tt", 662.5, "mV"))
@@ -337,6 +377,8 @@ def test_run_written(run):
     assert "2.6 (ss_cold, 85 C, 1.62 V)" in access and "2.7 (ss_cold, -40 C, 1.62 V)" in access
     assert "extracted column, schematic decoder" in access
     assert "| 121.4 uW" not in text and "121.4 uW from VDDC" in text
+    assert "| slow | ss_n40C_1v60 | 3.341 ns | -1.866 ns |" in text
+    assert "| fast | ff_n40C_1v95 | 2.604 ns | -2.251 ns |" in text
 
     # Rows that it did not judge say so and carry no number
     for about in ("Model's bitline split at SAEN", "Self-checking controller bench", "Checkerboard written to all"):

@@ -177,9 +177,20 @@ def test_clock_period_and_cycles():
     assert pb.window_cycles((2e-9, 18e-9), period) == 2
     with pytest.raises(pb.BreakdownError):
         pb.window_cycles((2e-9, 19e-9), period)
-    uneven = "Vclk clk 0 pwl(0 0 1n 0 1.05n 1.8 2n 1.8 2.05n 0 3n 0 3.05n 1.8 4n 1.8 4.05n 0 6n 0 6.05n 1.8)"
+    assert pb.clock_period("Vclk clk_src 0 pulse({vdd} 0 2.475n 50p 50p 2.450n 5n)") == pytest.approx(5e-9)
+
+
+@pytest.mark.parametrize("line", [
+    "Vclk clk 0 pwl(0 0 1n 0 1.05n 1.8 2n 1.8 2.05n 0 3n 0 3.05n 1.8)",
+    "Vclk clk 0 pulse(0 1.8 1n 50p 50p 0.95n)",
+    "Vclk clk 0 pulse(0 1.8 1n 50p 50p 0.95n period)",
+    "Vclk clk 0 pulse(0 1.8 1n 50p 50p 2.5n 2n)",
+    "Vclk clk 0 pulse(0 1.8 1n 50p 50p 0.95n 0)",
+    "Vother clk 0 pulse(0 1.8 1n 50p 50p 0.95n 2n)",
+])
+def test_missing_or_garbled_clock_fails(line):
     with pytest.raises(pb.BreakdownError):
-        pb.clock_period(uneven)
+        pb.clock_period(line)
 
 
 def test_spice_numbers():

@@ -3,7 +3,7 @@ power breakdown test bench, a decoder and two columns
 
 * supplies and clock
 Vdd vdd 0 1.8
-Vclk clk 0 pwl(0 0 1.00n 0 1.05n 1.8 2.00n 1.8 2.05n 0 3.00n 0 3.05n 1.8 4.00n 1.8 4.05n 0 5.00n 0 5.05n 1.8 6.00n 1.8 6.05n 0 7.00n 0 7.05n 1.8 8.00n 1.8 8.05n 0 9.00n 0 9.05n 1.8 10.00n 1.8 10.05n 0 11.00n 0 11.05n 1.8 12.00n 1.8 12.05n 0 13.00n 0 13.05n 1.8 14.00n 1.8 14.05n 0 15.00n 0 15.05n 1.8 16.00n 1.8 16.05n 0 17.00n 0 17.05n 1.8 18.00n 1.8 18.05n 0)
+Vclk clk 0 pulse(0 1.8 1n 50p 50p 0.95n 2n)
 Rclk clk 0 10k
 
 * control lines from ideal sources

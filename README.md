@@ -12,8 +12,8 @@ phases.
   CLK4 RST_N  WE  A[3:0]  D[15:0]
     |    |     |    |       |
   +-v----v-----v----v-------v--+  VDDC
-  | ctrl (kit cells)           |  clock buffer, phase counter, hold delays,
-  +--+-----+------+----+----+--+  input latches, phase flip-flops
+  | ctrl (kit cells)           |  clock buffer, reset synchroniser, phase
+  +--+-----+------+----+----+--+  counter, input and phase flip-flops
    PRE_BC WLENC RDENC RISO_BC WENC PAC PBC DC[15:0]
      |     |      |     |    |     |   |     |
   +--v-----v------v-----v----v-----v---v-----v--+
@@ -349,17 +349,27 @@ made on 2 cores.
 One access takes four CLK4 periods, P0 to P3. The access starts at the CLK4 rising
 edge that begins P0: the wordline rises in P0, a read fires its sense amplifiers and
 updates Q in P0, a write completes in P1, the wordline falls in P2, and P3
-precharges the bitlines. A, WE and D are latched at the edge that begins P0, so a
-host may launch the next access's inputs from registers clocked by that same edge.
+precharges the bitlines. A, WE and D are captured by flip-flops at the CLK4 falling edge
+in the middle of P3, half a CLK4 period before the access starts, and A is predecoded
+ahead of its flip-flops. A host may therefore launch the next access's inputs from
+registers clocked at the access rate by the edge that starts the present access.
 
 | Timing, to the CLK4 rising edge that starts P0 | Value |
 |---|---|
-| A, WE and D setup | 2.5 ns |
+| A, WE and D setup | 3.4 ns |
 | A, WE and D hold | 0.1 ns |
-| RST_N rising, after the preceding CLK4 rising edge | at least 1.5 ns |
-| RST_N rising, before the following CLK4 falling edge | at least 1.0 ns |
-| first P0 | the first CLK4 rising edge after RST_N rises |
+| RST_N rising | at any time, through a two-flip-flop synchroniser |
+| first P0 after RST_N rises | the second CLK4 rising edge if RST_N rises while CLK4 is high, the third if it rises while CLK4 is low |
 | read access, CLK4 edge to the last Q bit at VDD/2 | see the results |
+
+The setup and hold are the constraints that the controller's flow meets at its slow and
+fast corners, and the flow bench prints what the inputs need at each corner (see
+Controller verification). RST_N clears every flip-flop at once when it falls and parks
+the controller in P3 with every enable off, so the bitlines precharge through the
+reset. Its release is sampled at the CLK4 falling edge, and the second stage passes it on
+at the next rising edge, and a release close to the falling edge can resolve to either
+first edge. The inputs of the first access are captured at the falling edge just before its
+P0, with the same setup and hold as every access.
 
 ## Make targets
 
