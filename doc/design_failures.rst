@@ -300,3 +300,31 @@ from 2.69475 to 2.6948 ns and the split from 1105.94 to 1105.11 mV. The next
 clean-clone run took 38.1 minutes and 221 CPU-minutes, still above the aim.
 The five checkerboard runs (98 CPU-minutes) are the largest part, and their
 32 cycles at 50 MHz are the least that writes and reads all 16 words.
+
+Controller flow stopped in the floorplan under a parallel make (make -j4 crossings)
+-----------------------------------------------------------------------------------
+
+``make -j4 crossings`` on a tree whose controller netlist was out of date
+rebuilt it first, and the stock flow stopped in its floorplan stage with "No
+rule to make target 2_1_floorplan.sdc". The flow's own make inherited the job
+server of the parent make through MAKEFLAGS and ran the stage's steps in
+parallel. CI never showed it, because ``make test`` runs without -j.
+
+Fix: ``scripts/flow_ctrl.py`` starts every flow stage with MAKEFLAGS, MFLAGS
+and MAKELEVEL removed from its environment, so the stages run one step at a
+time whatever make called the script. The same ``make -j4 crossings`` then
+built the controller and ran every crossing.
+
+Power breakdown past its time limit (make power-breakdown)
+----------------------------------------------------------
+
+The instrumented power deck of the release run on commit f358714 stopped twice at
+the runner's 40-minute ngspice limit, once beside four crossing runs and once
+with one other whole-macro run beside it for its first 10 minutes. The deck of
+commit 0c88a17 had finished in about 36 minutes alone. The limit is a fixed
+count of minutes, so both runs failed loudly and wrote no table.
+
+Not fixed: ``runs/power_breakdown.md`` is still the breakdown of the 0c88a17
+deck (233.1 uW, latch controller), and the README and datasheet say so. A rerun
+needs the machine to itself, or a deck that takes less time, for example one
+with fewer cycles in its window.

@@ -275,12 +275,17 @@ Severities: *function* breaks a write or read; *binding* breaks a binding row;
        comes to about 3.06 ns derated against 2.49 ns at the falling edge,
        and the SDC makes inputs arrive at the capture edge itself.
      - binding
-     - The enable becomes a falling-edge flip-flop with a whole period to
-       the mux, and the SDC times the inputs against a clock at the access
-       rate. This belongs to the controller rework that follows the column
-       redraw, and is not built yet.
-     - not yet covered: flow_slack_slow stays in ``signoff/pending`` until
-       the controller is reworked
+     - The enable is a falling-edge flip-flop, set in mid P2 and cleared in
+       mid P3, so the enable to mux to flip-flop path has a whole period.
+       The SDC launches A, WE and D from a virtual clock at the access rate
+       aligned with P0, with multicycle paths onto the falling edge in mid
+       P3, and the datasheet's setup (3.4 ns) and hold (0.1 ns) are the
+       constraints that the flow meets.
+     - flow_slack_slow (+0.060 ns) and flow_slack_fast (+0.185 ns), with
+       the worst setup and hold paths in the flow bench's log, and
+       input_setup (0 wrong bits at every corner, inputs presented exactly
+       3.4 ns before the edge), in the clean-clone CI run of commit f358714
+       (2026-12-25) and the release run that followed it
    * - R21
      - Every ``signoff run`` after the column redraw. The layout fault cut
        the PRE_B route down the column, which the redraw removes, so its
@@ -312,10 +317,11 @@ Severities: *function* breaks a write or read; *binding* breaks a binding row;
        edges, some 6 to 11 CPU-minutes on the access bench's seven runs,
        against a thin margin under the 200 CPU-minute aim.
      - minor
-     - With the synchroniser, which comes with the controller rework, the
-       access bench is to start at its first read with its words set by
-       ``.ic``. CI's wall and CPU time are recorded at each landing.
-     - CI time in the README at each landing
+     - The access bench starts at its first read, the first P0 after the
+       reset, with every word set by ``.ic``, and stops at 45 ns instead of
+       71 ns. CI's wall and CPU time are recorded at each landing.
+     - CI time in the README at each landing; the clean-clone CI run of
+       commit f358714 took 30.4 minutes and 164.2 CPU-minutes
    * - L1
      - Loading the sa_offset bench with C_eff (about 32 fF) would count the
        isolation devices and SA nodes twice, since the bench holds the

@@ -34,6 +34,12 @@ POWER_ROWS = ["power", "power_errors"]
 LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "flow_slack_slow", "flow_slack_fast",
               "ctrl_netlist"]
 
+# Power breakdown that make power-breakdown writes
+BREAKDOWN = ROOT / "runs" / "power_breakdown.md"
+BREAKDOWN_ROW = re.compile(rf"^\| (column|decoder|sum) \|([^|]*)\| ({NUMBER}) \| ({NUMBER}) \| ({NUMBER}) \|$")
+BREAKDOWN_SIGNOFF = re.compile(rf"signoff's own run of the bench gave ({NUMBER}) uW")
+BREAKDOWN_SHOWN = 0.05
+
 # Input timing that the flow bench prints for each of its corners
 FLOW_CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95"}
 
@@ -535,7 +541,7 @@ def image(name, alt, caption):
     return [f"![{alt}]({name})", "", f"*{caption}*", ""]
 
 
-def write_datasheet(runs, doc, run_name, allow_no_model=False):
+def write_datasheet(runs, doc, run_name, allow_no_model=False, breakdown_path=BREAKDOWN):
     readme = parse_readme(ROOT / "README.md")
     pending = parse_pending(ROOT / "signoff" / "pending")
     configs = {name: load_config(ROOT / "signoff" / f"{name}.toml") for name in CONFIGS}
@@ -584,7 +590,8 @@ def write_datasheet(runs, doc, run_name, allow_no_model=False):
         folder = run_folder(runs / MAIN / "spec", "flow", flow.values[0][1])
         flow_inputs = flow_input_timing(folder / "command.log")
 
-    text = compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow_inputs)
+    text = compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow_inputs,
+                   read_breakdown(breakdown_path))
     path = doc / "datasheet.md"
     path.write_text("\n".join(text) + "\n")
     print(f"datasheet: wrote {path}", flush=True)
@@ -607,7 +614,7 @@ def layout_area(runs):
             "rows": array.ROWS, "boxes": boxes}
 
 
-def compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow_inputs):
+def compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow_inputs, breakdown):
     diagram, ports, timing = readme
     by_name = {(row.config, row.name): row for row in rows}
     shown = set()
@@ -728,6 +735,7 @@ def compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow
                else ""),
             "",
         ]
+        text += breakdown_lines(breakdown, power.values[0][0], run_name)
 
     text += ["## Controller logic", ""]
     text += row_table(logic_rows)
@@ -778,13 +786,62 @@ def compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow
         "## Pending items",
         "",
         "These items stand open in the project's pending list. A key with a colon is a row of a signoff"
-        " configuration, and a key without one is a part of the design that is not finished.",
+        " configuration, and a key without one is the project's own item, either a part of the design that"
+        " is not finished or a check that signoff cannot make (its reason starts with 'tool:').",
         "",
         "| Item | Reason |",
         "|---|---|",
     ]
     text += [f"| {key} | {reason.replace('|', '/')} |" for key, reason in pending]
     return text
+
+
+def read_breakdown(path):
+    """Groups [(block, group, uW)] of the power breakdown, its sum, and the signoff figure it names."""
+    groups, total, signoff = [], None, None
+    for line in read_text(path, "the power breakdown").splitlines():
+        if match := BREAKDOWN_SIGNOFF.search(line):
+            signoff = float(match[1])
+        if not line.startswith(("| column |", "| decoder |", "| sum |")):
+            continue
+        match = BREAKDOWN_ROW.match(line)
+        if not match:
+            raise DatasheetError(f"{path}: breakdown line does not parse: {line!r}")
+        if match[1] == "sum":
+            total = float(match[3])
+        else:
+            groups.append((match[1], match[2].strip(), float(match[3])))
+    if not groups or total is None or signoff is None:
+        raise DatasheetError(f"{path} holds no group table, sum or signoff figure")
+    if not math.isclose(sum(power for _, _, power in groups), total, abs_tol=0.05):
+        raise DatasheetError(f"{path}: the groups add up to {sum(p for _, _, p in groups):.2f} uW, not {total}")
+    return groups, total, signoff
+
+
+def breakdown_lines(breakdown, power, run_name):
+    """The power row's split by function, from the instrumented rerun of a power deck."""
+    groups, total, signoff = breakdown
+    same = math.isclose(signoff, power, abs_tol=0.01)
+    if same:
+        source = (f" of {run_name} with an ammeter on the VDD terminals of every group. The groups add up to"
+                  f" {total:.1f} uW, against {format_value(power)} uW in the row, because the ammeters move the"
+                  f" time steps a little.")
+    else:
+        source = (f" of another run with an ammeter on the VDD terminals of every group. That run's power row"
+                  f" read {format_value(signoff)} uW and its groups add up to {total:.1f} uW, against"
+                  f" {format_value(power)} uW in the row of {run_name}, so the table does not describe this"
+                  f" run's design exactly.")
+    lines = [
+        f"The table splits the VDD power by function. It comes from `make power-breakdown`"
+        f" (`runs/power_breakdown.md`), which reruns the power bench's deck" + source
+        + f" Groups under {BREAKDOWN_SHOWN} uW are left out.",
+        "",
+        "| Block | Group | Power (uW) |",
+        "|---|---|---|",
+    ]
+    lines += [f"| {block} | {group} | {value:.1f} |" for block, group, value in groups
+              if abs(value) >= BREAKDOWN_SHOWN]
+    return lines + [f"| sum | | {total:.1f} |", ""]
 
 
 def flow_input_timing(path):
@@ -806,7 +863,7 @@ def flow_input_timing(path):
 def flow_input_lines(flow_inputs, run_name):
     """What the inputs need at each of the flow's corners, against the datasheet's values."""
     if flow_inputs is None:
-        return [f"The flow bench is not in {run_name}, so the inputs' own setup and hold are not given.", ""]
+        return [f"The flow bench is not in {run_name}, so the inputs' own setup and hold are not given."]
     lines = [
         f"The setup and hold above are the constraints of the controller's flow. Its timing of the routed"
         f" controller in {run_name}, with a 5% derate, gives what A, WE and D need at the cycle's edge at each"
@@ -817,7 +874,7 @@ def flow_input_lines(flow_inputs, run_name):
     ]
     for corner, (setup, hold) in flow_inputs.items():
         lines.append(f"| {corner} | {FLOW_CORNERS[corner]} | {setup:.3f} ns | {hold:.3f} ns |")
-    return lines + [""]
+    return lines
 
 
 def table_lines(table):

@@ -15,6 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+from constraints import ConstraintError, input_timing  # noqa: E402
 from ctrl_spice import NetlistError, parse_netlist  # noqa: E402
 
 FLOW_DIR = ROOT / "flow" / "ctrl"
@@ -54,7 +55,6 @@ PATH_LINE = re.compile(r"sta_corner: worst (setup|hold) (\w+) from (\S+) to (\S+
 PATH_KINDS = ("setup", "hold")
 PATH_GROUPS = ("all", "WE", "A", "D")
 INPUT_GROUPS = ("WE", "A", "D")
-SDC_FIGURES = ("input_setup", "input_hold")
 SETUP_BEGIN = "sta_corner: check_setup begin"
 SETUP_END = "sta_corner: check_setup end"
 ROUTE_LINE = re.compile(r"Number of violations = (\d+)\.")
@@ -164,18 +164,10 @@ def check_worst_paths(figures, paths, tolerance=1e-3):
 
 def sdc_inputs(text):
     """input_setup and input_hold (ns) of the constraints, one line each."""
-    values = {}
-    for name in SDC_FIGURES:
-        found = re.findall(rf"^set {name} ([0-9.]+)$", text, flags=re.M)
-        lines = re.findall(rf"^\s*set {name}\b.*$", text, flags=re.M)
-        if len(found) != 1 or len(lines) != 1:
-            raise FlowError(f"expected one line 'set {name} <ns>' in the constraints, "
-                            f"found {lines}")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise FlowError(f"{name} {found[0]!r} is not a number") from None
-    return values["input_setup"], values["input_hold"]
+    try:
+        return input_timing(text)
+    except ConstraintError as error:
+        raise FlowError(str(error)) from None
 
 
 def datasheet_inputs(input_setup, input_hold, setup_slack, hold_slack):
@@ -310,8 +302,20 @@ def synthesise(work, cpus):
     return netlist
 
 
+def flow_environment(**settings):
+    """The caller's environment for the stock flow, without a parent make's job flags.
+
+    Under `make -jN` the flow's own make would run its stages' steps in parallel, and the
+    floorplan stage then asks for a file that a sibling step has not written yet.
+    """
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env.update(TMPDIR="/tmp", **settings)
+    return env
+
+
 def run_flow(makefile, work, netlist, results, cpus):
-    env = dict(os.environ, TMPDIR="/tmp", CTRL_SYNTH_NETLIST=str(netlist))
+    env = flow_environment(CTRL_SYNTH_NETLIST=str(netlist))
     for stage, timeout in STAGES:
         command = ["make", f"--file={makefile}", "--no-print-directory",
                    f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"WORK_HOME={work}", stage]

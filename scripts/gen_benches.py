@@ -3,10 +3,11 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
+from constraints import ConstraintError
+from constraints import input_timing as constraint_timing
 from gen_netlists import body
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,20 +35,10 @@ def input_timing(path=None):
         text = Path(path).read_text()
     except OSError as error:
         raise TimingError(f"cannot read {path}: {error.strerror}") from None
-    values = {}
-    for name in ("input_setup", "input_hold"):
-        lines = re.findall(rf"(?m)^set {name}\b.*$", text)
-        if len(lines) != 1:
-            raise TimingError(f"{path} must set {name} once, found {len(lines)} lines")
-        match = re.match(rf"^set {name} ([0-9.]+)\s*$", lines[0])
-        try:
-            value = float(match[1]) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not value >= 0:
-            raise TimingError(f"{path}: garbled line {lines[0]!r}, expected 'set {name} <ns>'")
-        values[name] = value
-    setup, hold = values["input_setup"], values["input_hold"]
+    try:
+        setup, hold = constraint_timing(text)
+    except ConstraintError as error:
+        raise TimingError(f"{path}: {error}") from None
     if not 0 < setup < first_p0() - EDGE_NS or setup + hold >= CYCLE_NS:
         raise TimingError(f"{path}: input_setup {setup} and input_hold {hold} ns do not fit a {CYCLE_NS:g} ns"
                           f" cycle whose first edge is at {first_p0():g} ns")

@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from constraints import ConstraintError, input_timing  # noqa: E402
+
 KIT_VERILOG = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")
 KIT_FILES = ["primitives.v", "sky130_fd_sc_hd.v"]
 SOURCES = ["rtl/ctrl.sv", "benches/logic/macro_model.sv"]
@@ -86,19 +89,11 @@ def read_output(bench, text):
 
 def read_input_timing(text):
     """Input setup and hold in ns from the controller's SDC, by variable name."""
-    timing = {}
-    for name in ("input_setup", "input_hold"):
-        lines = re.findall(rf"^set {name}\b.*$", text, re.MULTILINE)
-        if not lines:
-            raise BenchError(f"{CONSTRAINTS} sets no {name}")
-        if len(lines) > 1:
-            raise BenchError(f"{CONSTRAINTS} sets {name} {len(lines)} times")
-        match = re.match(rf"^set {name} ([0-9.]+)[ \t]*$", lines[0])
-        try:
-            timing[name] = float(match[1])
-        except (TypeError, ValueError):
-            raise BenchError(f"{CONSTRAINTS} has a garbled {name}: {lines[0]!r}") from None
-    return timing
+    try:
+        setup, hold = input_timing(text)
+    except ConstraintError as error:
+        raise BenchError(f"{CONSTRAINTS}: {error}") from None
+    return {"input_setup": setup, "input_hold": hold}
 
 
 def summary(results):

@@ -243,6 +243,55 @@ def test_flow_input_timing_missing(tmp_path):
         datasheet.flow_input_timing(tmp_path / "command.log")
 
 
+# Power breakdown
+
+BREAKDOWN = """# Supply power breakdown
+
+| Block | Group | Power (uW) | Share (%) | Switched capacitance a cycle (fF) |
+|---|---|---|---|---|
+| column | bitline precharge and equaliser | 43.33 | 18.6 | 267.5 |
+| column | dummy row load | -0.01 | -0.0 | -0.0 |
+| decoder | PRE_B line driver | 21.01 | 9.0 | 129.7 |
+| sum | | 64.33 | 100.0 | 397.2 |
+
+- signoff's own run of the bench gave 64.71 uW, difference -0.594 % (at most 2 %): pass
+"""
+
+
+def test_breakdown_read(tmp_path):
+    path = write(tmp_path / "breakdown.md", BREAKDOWN)
+    groups, total, signoff = datasheet.read_breakdown(path)
+    assert groups == [("column", "bitline precharge and equaliser", 43.33), ("column", "dummy row load", -0.01),
+                      ("decoder", "PRE_B line driver", 21.01)]
+    assert (total, signoff) == (64.33, 64.71)
+
+
+def test_breakdown_lines_name_the_run():
+    breakdown = ([("column", "bitline precharge", 43.33), ("column", "dummy row load", -0.01)], 43.32, 64.71)
+    same = "\n".join(datasheet.breakdown_lines(breakdown, 64.71, "the test run"))
+    assert "deck of the test run" in same and "| column | bitline precharge | 43.3 |" in same
+    assert "dummy row load" not in same
+    other = "\n".join(datasheet.breakdown_lines(breakdown, 70.0, "the test run"))
+    assert "of another run with an ammeter" in other and "power row read 64.71 uW" in other
+
+
+@pytest.mark.parametrize("old, new", [
+    ("| 43.33 |", "| 43.3.3 |"),
+    ("| sum | | 64.33 |", "| sum | | 70.00 |"),
+    ("signoff's own run of the bench gave 64.71 uW", "signoff gave 64.71 uW"),
+    ("| sum | | 64.33 | 100.0 | 397.2 |\n", ""),
+])
+def test_breakdown_garbled(tmp_path, old, new):
+    path = write(tmp_path / "breakdown.md", BREAKDOWN.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_breakdown(path)
+
+
+def test_breakdown_missing(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_breakdown(tmp_path / "breakdown.md")
+
+
 # A whole run
 
 def step_butterfly(trip_a, trip_b):

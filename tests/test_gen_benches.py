@@ -46,14 +46,8 @@ def test_project_constraints_parse():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("set input_setup 3.4\n", ""),
     ("set input_hold 0.1\n", ""),
-    ("set input_setup 3.4", "set input_setup 3.4.1"),
     ("set input_setup 3.4", "set input_setup 3.4ns"),
-    ("set input_setup 3.4", "set input_setup {3.4}"),
-    ("set input_setup 3.4", "set input_setup ."),
-    ("set input_hold 0.1", "set input_hold"),
-    ("set input_hold 0.1", "set input_hold 0.1\nset input_hold 0.2"),
     ("set input_setup 3.4", "set input_setup 0"),
     ("set input_setup 3.4", "set input_setup 25.0"),
 ])

@@ -32,27 +32,31 @@ phases.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-25 on a clean clone of commit 0c88a17
-(the design that this README describes, before these figures were typed in), that is from
-`signoff run` on the four configurations in `signoff/`. That commit holds the redrawn column
-periphery; the figures of the column as first drawn (commit cab627f) are in the git history of
-this file. The corners are those of the
+Every figure below comes from `signoff run --release` of 2026-12-25 on the four
+configurations in `signoff/`, run in a clean clone of commit f358714 (the design that this
+README describes, before these figures were typed in) right after that clone's `.ci/run`, which
+gave the same figure in every row. `runs/release.md` keeps the release run's verdicts. That
+commit holds the reworked controller (input flip-flops in mid P3 and a reset synchroniser);
+the figures of the latch controller and of the column as first drawn are in the git history
+of this file. The corners are those of the
 specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_hot
 (1.62 V, 85 C) and fs_cold (1.62 V, -40 C).
 
 The netlist column says what was simulated. "Column extracted" is the Magic extraction of
 the drawn column (capacitance only, wire resistance estimated in `layout/wires.md`) with the
 decoder, the controller's kit cells and the bench drivers from their SPICE netlists, because
-those have no layout. signoff's own table calls these rows "met on the schematic" for that
-reason. "Bitcell extracted" and "senseamp extracted" are the drawn cells alone.
+those have no layout. The controller's netlist is the final gate netlist of its routed flow
+run, with the flow's own cells and sizes, and without the wire capacitance of its routing.
+signoff's own table calls these rows "met on the schematic" for that reason. "Bitcell extracted" and "senseamp extracted" are the drawn cells alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
 | function: checkerboard errors over 256 bits | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | macro |
 | wordline_select: cycles with a wrong row | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | macro |
-| read_access: CLK4 edge to last Q, ns | at most 5.0 (stretch 3.5) | (1.674) | 2.677 at -40 C, 2.547 at 85 C | (1.253) | (2.049) | (2.060) | column extracted | access |
-| split: least of 16 columns at SAEN, mV | at least 100 | 1211.0 | 1375.4 | 1238.1 | 1239.9 | 1067.3 | column extracted | access |
-| precharge_release: PRE_B 90% to row 10%, ns | at least 0 | 0.134 | 0.205 | 0.083 | 0.156 | 0.186 | column extracted | access |
+| read_access: CLK4 edge to last Q, ns | at most 5.0 (stretch 3.5) | (1.767) | 2.839 at -40 C, 2.681 at 85 C | (1.329) | (2.163) | (2.173) | column extracted | access |
+| split: least of 16 columns at SAEN, mV | at least 100 | 1211.0 | 1375.0 | 1234.0 | 1238.3 | 1066.8 | column extracted | access |
+| precharge_release: PRE_B 90% to row 10%, ns | at least 0 | 0.175 | 0.275 | 0.120 | 0.211 | 0.233 | column extracted | access |
+| input_setup: wrong read bits, inputs arriving 3.4 ns before the edge | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | access |
 | input_hold: wrong read bits, inputs changing 0.1 ns after the edge | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | access |
 | read_snm at 1.62 V, worst of -40 and 85 C, mV | at least 140 | 375.3 | 403.8 | 348.5 | 311.0 | 426.0 | bitcell extracted | snm |
 | write_snm at 1.62 V, worst of -40 and 85 C, mV | at least 300 | 610.4 | 600.7 | 611.6 | 643.0 | 571.7 | bitcell extracted | snm |
@@ -60,15 +64,16 @@ reason. "Bitcell extracted" and "senseamp extracted" are the drawn cells alone.
 | sa_offset_sigma: 50 samples, mV | at most 10 | 6.33 | | | | | senseamp extracted | sa_offset |
 | column_read_mismatch: read errors over 50 samples | 0 | | 0 | | | 0 | column extracted | column_read |
 | column_split: least split of the far cell's two reads, mV | at least 100 | 918.5 | 1147.2 | 859.1 | 1003.1 | 761.9 | column extracted | column_read, column configuration |
-| power: VDD alone, alternating read and write, uW | at most 300 (aim 250) | 234.5 | | | | | column extracted | power |
+| power: VDD alone, alternating read and write, uW | at most 300 (aim 250) | 229.3 | | | | | column extracted | power |
 | power_errors: wrong reads or Q moving in a write | 0 | 0 | | | | | column extracted | power |
 | model_split: model's split against the column read, % | at most 15 | 10.85 | (16.67) | (5.70) | (13.41) | (5.83) | model on column and bitcell extracted | model |
 | model_margin: slowest cell's split over the offset sigma | at least 10 | 96.2 | 83.2 | 110.3 | 95.8 | 63.1 | model on column and bitcell extracted | model |
 | logic_bench: controller bench failures | 0 | 0 | | | | | RTL in Icarus | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | | | RTL in Icarus | logic |
 | flow_violations: routing, antenna, DRC and electrical violations | 0 | 0 | | | | | routed controller | flow |
-| flow_slack_slow: worst slack at ss_n40C_1v60, 5% derate, ns | at least 0 | **-0.721, not met** | | | | | routed controller | flow |
-| flow_slack_fast: worst slack at ff_n40C_1v95, 5% derate, ns | at least 0 | 0.074 | | | | | routed controller | flow |
+| flow_slack_slow: worst slack at ss_n40C_1v60, 5% derate, ns | at least 0 | 0.060 | | | | | routed controller | flow |
+| flow_slack_fast: worst slack at ff_n40C_1v95, 5% derate, ns | at least 0 | 0.185 | | | | | routed controller | flow |
+| ctrl_netlist: routed cells unlike the decks' netlist | 0 | 0 | | | | | routed controller | flow |
 
 The read_access row judges only ss_cold at 1.62 V and both temperatures. The figures in
 parentheses are the same bench's read access at the other corners' own points, printed by
@@ -80,29 +85,33 @@ each corner. The senseamp configuration, which also extracts the bench's kit buf
 6.29 mV for sa_offset_sigma. An empty cell is a corner that the row does not judge. The
 shortest benches were also run at the crossings of the ranges (fast and hot at 1.62 V, fast
 and cold at 1.98 V, slow and cold at 1.62 V, and the column's wiring capacitance scaled by
-1.2 and 0.8); `runs/crossings.md` holds those figures, all of which met their rows. That
-record was made on the column as first drawn, and `make crossings` has not been run on the
-redrawn column. The access bench's own points already hold the fast and hot crossing at
-1.62 V, where the precharge release is least (0.083 ns at ff_hot above).
+1.2 and 0.8); `runs/crossings.md` holds those figures from one `make -j4 crossings` on commit
+f358714, all of which met their rows. The precharge release is least at ff, 1.98 V, -40 C
+(0.109 ns), and the access bench's own ff_hot point gives 0.120 ns above.
 
-The flow_slack_slow row is not met either. OpenSTA opens the controller's input latches at
-the CLK4 falling edge, because their enable combines the clock with PRE_B's flip-flop, while
-PRE_B opens them when P3 starts, and the real input path still misses by some 0.05 to 0.1 ns
-at 1.60 V, -40 C with the derate. `doc/design_failures.rst` holds its two attempts, and the
-row stands in `signoff/pending`.
+Every row is met, and the only open item is the wiring-capacitance crossing, which signoff
+cannot run (see `signoff/pending`). The controller with input flip-flops made read access at
+ss_cold 0.16 ns slower than the latch controller (2.677 ns). Its one clock buffer drives all
+36 flip-flops with 0.64 ns of slew at the flow's slow corner, and the access bench puts 0.64 ns
+between the CLK4 edge and WLEN at ss_cold. The latch controller's stage times were not
+recorded, so the split of the 0.16 ns among the stages is not known. The precharge release
+gained 0.04 to 0.07 ns at every corner.
 
-The power row is met at 234.5 uW, under the project's aim of 250 uW, after the column's
-periphery was redrawn (see "Power" below). The column as first drawn gave 335.4 uW. The
-controller draws a further 119.8 uW from VDDC, which the row excludes.
+The power row is met at 229.3 uW, under the project's aim of 250 uW (see "Power" below). The
+column as first drawn gave 335.4 uW. The controller draws a further 207.6 uW from VDDC, which
+the row excludes. The latch controller drew 119.8 uW. The new one clocks 36 flip-flops at
+200 MHz instead of 8, and 25 of them hold their data through a multiplexer in three of every
+four periods. No breakdown of VDDC was run.
 
 The split is far above the plan's 150 to 250 mV target because the read current of the
 slowest cell (96 to 200 uA over the corners, `make size`) is several times the plan's
 estimate, and the SAEN chain cannot be shorter than two stages.
 
-In that run, with six ngspice runs at once on 8 cores and one thread each, one run at tt
-took: macro 15.9 min, access 10.2 min, power 7.5 min, column_read 12 s a sample, sa_offset
-5 s a sample, snm about 1 s a corner point or sample. `make tables size` takes about 1 min.
-The access bench's time-step record is in `runs/access_convergence.md`.
+The whole-macro runs take six at a time on 8 cores, one thread each, and the run times of
+single benches were not recorded in this run. `make tables size` takes about 1 min, and
+`make ctrl` (synthesis, the controller's flow and the SPICE conversion) about 1.3 min. The
+access bench's time-step record is in `runs/access_convergence.md`, where 5 ps agrees with its
+10 ps step within 0.03% at ss_cold.
 
 The macro has no feedback amplifier and no self-biased block: the sense amplifier is a
 clocked latch with no bias current, and every other block is static CMOS logic. The
@@ -119,6 +128,10 @@ power before the column's periphery was redrawn (`runs/power_breakdown_before.md
 d248268) and after it (`runs/power_breakdown.md`, the deck of the clean-clone CI run of
 0c88a17). The ammeters move the time steps a little, so the second run sums to 233.1 uW
 against the CI run's 234.5 uW. One breakdown takes about 36 minutes of ngspice on its own.
+The breakdown of the power deck of the release run on commit f358714 (229.3 uW) ran past the
+runner's 40-minute limit twice and gave no table, so the table is still that of 0c88a17, with
+the latch controller. The controller draws from VDDC, which no group holds, and the VDD power
+of the two runs differs by 5.2 uW.
 
 | Group, 16 columns | Before (uW) | After (uW) | Change (uW) |
 |---|---|---|---|
@@ -284,12 +297,20 @@ differs from `build/ctrl/ctrl_final.v`, the netlist that the whole-macro decks s
 | logic bench failures | 0 |
 | unknown outputs after reset | 0 |
 | flow routing, antenna, DRC, slew, capacitance and fanout violations | 0 |
-| worst setup or hold slack, slow corner | -0.721 ns, not met |
-| worst setup or hold slack, fast corner | +0.074 ns |
+| worst setup slack, slow corner | +0.060 ns, A[3] to PB_2__reg/D |
+| worst hold slack, slow corner | +0.328 ns, removal of run_reg/Q at riso_q_reg/RESET_B |
+| worst setup slack, fast corner | +0.796 ns, A[3] to PB_2__reg/D |
+| worst hold slack, fast corner | +0.185 ns, removal of run_reg/Q at riso_q_reg/RESET_B |
+| setup that A, WE and D need, slow and fast corner | 3.341 ns, 2.604 ns |
+| hold that A, WE and D need, slow and fast corner | -1.866 ns, -2.251 ns |
+| routed cells unlike `build/ctrl/ctrl_final.v` | 0 of 90 |
 
-These come from the logic and flow benches of the clean-clone CI run of 2026-12-25 (commit
-cab627f).
-`doc/design_failures.rst` holds the slow-corner analysis and its two attempts.
+These come from the logic and flow benches of the release run of 2026-12-25 on commit
+f358714. A negative hold means that the inputs may change that long before the cycle's edge. The constraints' setup of 3.4 ns
+is the smallest 0.1 ns step that the slow corner meets, and the access bench presents the
+inputs exactly that long before the edge at every corner, through kit buffers that leave
+3.29 to 3.33 ns of it at the macro's pins (`pin_setup_ns`). `doc/design_failures.rst` holds
+the latch controller's slow-corner miss and how it was fixed.
 
 ## Getting started
 
@@ -300,8 +321,8 @@ Python 3 with numpy, matplotlib, pytest and gdstk, and the sign-off command
 extraction of the drawn blocks. Only a run whose last line reads `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-On a fresh machine, these two commands draw the layout, build the controller netlist, run
-the checkerboard at the typical corner, and then run the whole test:
+On a fresh machine, these two commands draw the layout, run the controller through its flow
+into a gate netlist, run the checkerboard at the typical corner, and then run the whole test:
 
 ```
 make macro
@@ -316,21 +337,19 @@ count and the free memory divided by 3.5 GB. The test therefore needs at least 4
 free memory, and it runs six jobs at once with 24 GB free on 8 cores. Start nothing else
 beside it.
 
-The `.ci/run` of 2026-12-25 (commit 0c88a17) on 8 cores and 24 GB took 38.7 minutes and
-208.9 CPU-minutes (206.4 user, 2.5 system), measured with `/usr/bin/time -v` around
-`.ci/run` with nothing else running. The run of a73bdf5, whose circuits and layout are the
-same and which gave the same figure in every row, took 40.7 minutes and 226.6 CPU-minutes
-(224.0 user, 2.6 system). Both are over the project's aims of 30 minutes and about 200
-CPU-minutes. The run of cab627f, on the column as first drawn, took 30.7 minutes and
-174.7 CPU-minutes; the split of the added time by bench was not measured. The whole-macro
-runs dominate: in the run of 0c88a17 one macro run took 16 to 17 minutes and one access run
-10 to 11 minutes, and the twelve of them run six at a time in three waves. The model bench
-takes about half a minute a corner, the flow bench about 2 CPU-minutes, the logic bench a few
-seconds, and the model fault reruns the model at all five corners. One of the seven access
-runs repeats another, because signoff runs the ss_cold corner for the split row and the same
-point (1.62 V, -40 C) again for read_access. At 209 to 227 CPU-minutes a 2-core machine would
-need about 105 to 115 minutes for `make test`, just inside CI's 120-minute limit; no run was
-made on 2 cores.
+The `.ci/run` of 2026-12-25 (commit f358714) on 8 cores and 24 GB took 30.4 minutes and
+164.2 CPU-minutes (161.9 user, 2.3 system), measured with `/usr/bin/time -v` around
+`.ci/run` with nothing else running. That is under the project's aim of about 200
+CPU-minutes and at its aim of 30 minutes. The runs of 0c88a17 and a73bdf5, with the latch
+controller, took 38.7 and 40.7 minutes and 208.9 and 226.6 CPU-minutes. The access bench now
+starts at its first read, 10 ns after the start of the deck, with every word set by `.ic`,
+and stops at 45 ns instead of 71 ns. The whole-macro runs dominate, and the twelve of them run
+six at a time in three waves. The model bench takes about half a minute a corner, the flow
+bench about 2 CPU-minutes, the logic bench a few seconds, and the model fault reruns the model
+at all five corners. One of the seven access runs repeats another, because signoff runs the
+ss_cold corner for the split row and the same point (1.62 V, -40 C) again for read_access. At
+164 CPU-minutes a 2-core machine would need about 85 minutes for `make test`, inside CI's
+120-minute limit; no run was made on 2 cores.
 
 ## Interface
 
@@ -412,7 +431,7 @@ folder and fails if a simulation comes before any of these steps.
 | `layout/` | the gdstk layout: kit layers and primitives, the floorplan shared by the blocks, one file a block (bitcell, array, senseamp, periphery), the column that stacks them, the plot, and the wire-resistance note |
 | `rtl/ctrl.sv` | the controller |
 | `flow/ctrl/` | the controller's stock OpenROAD flow configuration, constraints and corner timing script |
-| `scripts/` | controller synthesis and SPICE conversion, netlist and bench writers, the logic bench and flow runners, the datasheet writer |
+| `scripts/` | controller synthesis and SPICE conversion, the reader of the input setup and hold in the controller's constraints, netlist and bench writers, the logic bench and flow runners, the datasheet writer |
 | `benches/` | ngspice decks: macro, access and power are typed out by `scripts/gen_benches.py`; snm, sa_offset, column_read, column_block and the model's block runs (model_*) are hand-written; `benches/logic/` holds the controller's Icarus benches and the behavioural array |
 | `maysram16/` | SNM extractor, device tables, sizing and the read-failure model |
 | `signoff/` | the sign-off configurations (the macro, and the bitcell, senseamp and column alone), the locked limits and the open items |
