@@ -340,7 +340,9 @@ beside it.
 The `.ci/run` of 2026-12-25 (commit f358714) on 8 cores and 24 GB took 30.4 minutes and
 164.2 CPU-minutes (161.9 user, 2.3 system), measured with `/usr/bin/time -v` around
 `.ci/run` with nothing else running. That is under the project's aim of about 200
-CPU-minutes and at its aim of 30 minutes. The runs of 0c88a17 and a73bdf5, with the latch
+CPU-minutes and at its aim of 30 minutes. The run of 014a127, whose circuits and benches are
+the same and which gave the same figure in every row, took 33.9 minutes and 185.5
+CPU-minutes (183.2 user, 2.4 system); the cause of the difference was not measured. The runs of 0c88a17 and a73bdf5, with the latch
 controller, took 38.7 and 40.7 minutes and 208.9 and 226.6 CPU-minutes. The access bench now
 starts at its first read, 10 ns after the start of the deck, with every word set by `.ic`,
 and stops at 45 ns instead of 71 ns. The whole-macro runs dominate, and the twelve of them run
@@ -348,8 +350,8 @@ six at a time in three waves. The model bench takes about half a minute a corner
 bench about 2 CPU-minutes, the logic bench a few seconds, and the model fault reruns the model
 at all five corners. One of the seven access runs repeats another, because signoff runs the
 ss_cold corner for the split row and the same point (1.62 V, -40 C) again for read_access. At
-164 CPU-minutes a 2-core machine would need about 85 minutes for `make test`, inside CI's
-120-minute limit; no run was made on 2 cores.
+164 to 186 CPU-minutes a 2-core machine would need about 85 to 95 minutes for `make test`,
+inside CI's 120-minute limit; no run was made on 2 cores.
 
 ## Interface
 
