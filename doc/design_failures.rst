@@ -276,9 +276,18 @@ Fix: the latches and the 21 hold delays gave way to flip-flops that capture A
 flip-flop set in mid P2, so every input path starts and ends at an edge that
 OpenSTA times. The constraints launch the inputs from a host clock at the access
 rate and set the setup to 3.4 ns, the smallest 0.1 ns step that the slow corner
-meets. ``make flow`` on the reworked controller gave +0.060 ns at the slow corner
-and +0.185 ns at the fast one, with the inputs needing 3.34 ns of setup at
-ss_n40C_1v60.
+meets. The flow bench of the clean-clone CI run of commit f358714 gave +0.060 ns
+at the slow corner and +0.185 ns at the fast one, with the inputs needing 3.34 ns
+of setup at ss_n40C_1v60.
+
+The first flow runs of the reworked controller, before those constraints and
+settings, went wrong in two ways. The flow's repairs inserted 30 clkdlybuf4s15_1
+delay cells, because the flow's cell list still allowed them, and the repairs
+before the clock tree upsized every input multiplexer to mux2_4, because CLK4
+was still an ideal clock there. The flow now lists the dly and clkdly cells as
+dont-use, and the constraints propagate CLK4 through its buffer from the first
+stage on. Port buffers, which added about 50 cells and a stage to every phase
+line, are turned off (DONT_BUFFER_PORTS).
 
 CI over its CPU-time aim on the extracted column (make test, 8 cores)
 ---------------------------------------------------------------------

@@ -85,12 +85,7 @@ def corner_figures(text):
         if name in figures:
             raise FlowError(f"two {name} figures")
         if name in SLACK_FIGURES:
-            try:
-                number = float(value)
-            except ValueError:
-                raise FlowError(f"{name} {value!r} is not a number") from None
-            if not math.isfinite(number) or abs(number) >= UNCONSTRAINED_NS:
-                raise FlowError(f"{name} {value} means that no path is constrained")
+            number = slack_number(value, name)
         elif name in COUNT_FIGURES:
             if not value.isdigit():
                 raise FlowError(f"{name} count {value!r} is not a whole number")

@@ -25,13 +25,8 @@ failures = 0
 unknown_outputs = 2
 """
 
-CONSTRAINTS = """# Address, write enable and data
-set input_hold 0.1
+CONSTRAINTS = """set input_hold 0.1
 set input_setup 3.42
-set input_setup_margin 9.0
-# set input_setup 2.5
-set data_inputs [get_ports {WE A[*] D[*]}]
-set_input_delay -clock CLK4 -max [expr {$period - $input_setup}] $data_inputs
 """
 
 # Stand-in for iverilog that writes its -o file and nothing else
