@@ -34,6 +34,14 @@ POWER_ROWS = ["power", "power_errors"]
 LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "flow_slack_slow", "flow_slack_fast",
               "ctrl_netlist"]
 
+# What the read access figures were taken with: the access bench's Q load, and the controller's kit
+# cells from the PDK's SPICE netlists, which give each device only W and L
+ACCESS_CAVEAT = ("Read access was taken with each Q loaded by a kit flip-flop's D input and 5 fF, and with the"
+                 " controller's kit cells from the PDK's SPICE netlists, which lack junction areas and layout"
+                 " capacitance, so the figures are optimistic: the drawn controller gives a longer access.")
+ACCESS_CAVEAT_SHORT = ("Read access was taken with each Q loaded by a kit flip-flop's D input and 5 fF, and with the"
+                       " controller's kit cells lacking junction areas and layout capacitance, so it is optimistic.")
+
 # Power breakdown that make power-breakdown writes
 BREAKDOWN = ROOT / "runs" / "power_breakdown.md"
 BREAKDOWN_ROW = re.compile(rf"^\| (column|decoder|sum) \|([^|]*)\| ({NUMBER}) \| ({NUMBER}) \| ({NUMBER}) \|$")
@@ -483,7 +491,7 @@ def access_plot(rows, runs, corners, doc, run_name):
     return (f"Read access and the least split at SAEN of the 16 columns at each corner, from the access bench of"
             f" the {MAIN} configuration in {run_name} ({access.netlist}). Filled points are judged by the"
             f" read_access row. Open points are the same bench's read access at the other corners' own points,"
-            f" printed by the split row's runs and judged by no row.")
+            f" printed by the split row's runs and judged by no row. {ACCESS_CAVEAT_SHORT}")
 
 
 def offset_plot(rows, runs, doc, run_name):
@@ -685,7 +693,8 @@ def compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow
         "",
         f"The timing rows below come from {run_name}. Min, Typical and Max are the least value, the value at"
         " tt and the greatest value over the corners that the row judges, each with its corner. A supply or"
-        " temperature is named where the row sets its own.",
+        " temperature is named where the row sets its own."
+        + (f" {ACCESS_CAVEAT}" if any(row.name.startswith("read_access") for row in timing_rows) else ""),
         "",
     ]
     text += row_table(timing_rows)
@@ -707,10 +716,12 @@ def compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow
         " run took from its layout extraction and those that it took from their schematics. The extraction"
         " is capacitance only, and the wire resistances are estimated in layout/wires.md. The"
         " controller's gate netlist, the PDK's standard cells and the testbenches' own drivers and loads"
-        " are always SPICE netlists. Run names the bench and the signoff configuration (`signoff/NAME.toml`)"
-        " that made the row. A status of \"on the schematic\" is signoff's word for a run in which some"
-        " cell has no layout, be it the decoder or a kit buffer of the testbench. An empty Min or Max means"
-        " that the row is judged at one point.",
+        " are always SPICE netlists. The PDK's SPICE netlists of its standard cells carry no junction areas"
+        " and no layout capacitance, so the controller's delay, read access and the VDDC power in these runs"
+        " are lower than the drawn cells give. Run names the bench and the signoff configuration"
+        " (`signoff/NAME.toml`) that made the row. A status of \"on the schematic\" is signoff's word for a"
+        " run in which some cell has no layout, be it the decoder or a kit buffer of the testbench. An empty"
+        " Min or Max means that the row is judged at one point.",
         "",
     ]
     text += row_table(electrical)
@@ -730,7 +741,9 @@ def compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow
     if power is not None and power.judged:
         text += [
             f"The power row takes VDD alone, with reads and writes alternating at 50 MHz. The controller draws"
-            f" a further {format_value(vddc)} uW from VDDC in the same run, which the row excludes."
+            f" a further {format_value(vddc)} uW from VDDC in the same run, with its kit cells from the"
+            f" PDK's netlists, which have no junction areas or layout capacitance, so the drawn controller"
+            f" draws more. The row excludes it."
             + (" The row is not met, and it stands in the pending list below." if power.status.startswith("missed")
                else ""),
             "",

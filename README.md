@@ -47,13 +47,16 @@ the drawn column (capacitance only, wire resistance estimated in `layout/wires.m
 decoder, the controller's kit cells and the bench drivers from their SPICE netlists, because
 those have no layout. The controller's netlist is the final gate netlist of its routed flow
 run, with the flow's own cells and sizes, and without the wire capacitance of its routing.
-signoff's own table calls these rows "met on the schematic" for that reason. "Bitcell extracted" and "senseamp extracted" are the drawn cells alone.
+signoff's own table calls these rows "met on the schematic" for that reason. "Bitcell
+extracted" and "senseamp extracted" are the drawn cells alone. The PDK's SPICE netlists of
+its standard cells carry no junction areas and no layout capacitance, so the controller's
+delay, read access and the VDDC power in these runs are lower than the drawn cells give.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
 | function: checkerboard errors over 256 bits | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | macro |
 | wordline_select: cycles with a wrong row | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | macro |
-| read_access: CLK4 edge to last Q, ns | at most 5.0 (stretch 3.5) | (1.767) | 2.839 at -40 C, 2.681 at 85 C | (1.329) | (2.163) | (2.173) | column extracted | access |
+| read_access: CLK4 edge to last Q, each Q loaded by a kit flip-flop's D input and 5 fF, ns, optimistic (see below) | at most 5.0 (stretch 3.5) | (1.767) | 2.839 at -40 C, 2.681 at 85 C | (1.329) | (2.163) | (2.173) | column extracted | access |
 | split: least of 16 columns at SAEN, mV | at least 100 | 1211.0 | 1375.0 | 1234.0 | 1238.3 | 1066.8 | column extracted | access |
 | precharge_release: PRE_B 90% to row 10%, ns | at least 0 | 0.175 | 0.275 | 0.120 | 0.211 | 0.233 | column extracted | access |
 | input_setup: wrong read bits, inputs arriving 3.4 ns before the edge | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | access |
@@ -75,6 +78,9 @@ signoff's own table calls these rows "met on the schematic" for that reason. "Bi
 | flow_slack_fast: worst slack at ff_n40C_1v95, 5% derate, ns | at least 0 | 0.185 | | | | | routed controller | flow |
 | ctrl_netlist: routed cells unlike the decks' netlist | 0 | 0 | | | | | routed controller | flow |
 
+The read access figures were taken with each Q loaded by a kit flip-flop's D input and 5 fF,
+and with the controller's kit cells lacking junction areas and layout capacitance (see
+above), so they are optimistic: the drawn controller gives a longer access.
 The read_access row judges only ss_cold at 1.62 V and both temperatures. The figures in
 parentheses are the same bench's read access at the other corners' own points, printed by
 the split row's runs and judged by no row. In the same way model_split judges tt alone, and
@@ -98,10 +104,12 @@ recorded, so the split of the 0.16 ns among the stages is not known. The prechar
 gained 0.04 to 0.07 ns at every corner.
 
 The power row is met at 229.3 uW, under the project's aim of 250 uW (see "Power" below). The
-column as first drawn gave 335.4 uW. The controller draws a further 207.6 uW from VDDC, which
-the row excludes. The latch controller drew 119.8 uW. The new one clocks 36 flip-flops at
-200 MHz instead of 8, and 25 of them hold their data through a multiplexer in three of every
-four periods. No breakdown of VDDC was run.
+column as first drawn gave 335.4 uW. The controller draws a further 207.6 uW from VDDC in the
+same run, with its kit cells from the PDK's netlists, which have no junction areas or layout
+capacitance, so the drawn controller draws more. The row excludes it. The latch controller
+drew 119.8 uW. The new one clocks 36 flip-flops at 200 MHz instead of 8, and 25 of them hold
+their data through a multiplexer in three of every four periods. No breakdown of VDDC was
+run.
 
 The split is far above the plan's 150 to 250 mV target because the read current of the
 slowest cell (96 to 200 uA over the corners, `make size`) is several times the plan's
@@ -381,7 +389,7 @@ registers clocked at the access rate by the edge that starts the present access.
 | A, WE and D hold | 0.1 ns |
 | RST_N rising | at any time, through a two-flip-flop synchroniser |
 | first P0 after RST_N rises | the second CLK4 rising edge if RST_N rises while CLK4 is high, the third if it rises while CLK4 is low |
-| read access, CLK4 edge to the last Q bit at VDD/2 | see the results |
+| read access, CLK4 edge to the last Q bit at VDD/2, each Q loaded by a kit flip-flop's D input and 5 fF | see the results |
 
 The setup and hold are the constraints that the controller's flow meets at its slow and
 fast corners, and the flow bench prints what the inputs need at each corner (see

@@ -62,7 +62,7 @@ The inputs must meet these requirements at the CLK4 rising edge that starts P0.
 | A, WE and D hold | 0.1 ns | the flow's timing at both corners, and the access bench, whose second read holds A, WE and D until one hold time after its edge | flow_slack_slow met, flow_slack_fast met, input_hold met on the schematic |
 | RST_N rising | at any time, through a two-flip-flop synchroniser | the reset test, which releases RST_N at four points a quarter period apart | logic_reset met |
 | first P0 after RST_N rises | the second CLK4 rising edge if RST_N rises while CLK4 is high, the third if it rises while CLK4 is low | the reset test, and the whole-macro benches, which release RST_N in the high half of a CLK4 period and start their first access on the second rising edge after it | function met on the schematic, logic_reset met |
-| read access, CLK4 edge to the last Q bit at VDD/2 | in the timing rows below | the access bench | read_access met on the schematic |
+| read access, CLK4 edge to the last Q bit at VDD/2, each Q loaded by a kit flip-flop's D input and 5 fF | in the timing rows below | the access bench | read_access met on the schematic |
 
 The setup and hold above are the constraints of the controller's flow. Its timing of the routed controller in the release run of 2026-12-25 on commit f358714 (signoff run --release in a clean clone, after its CI run), with a 5% derate, gives what A, WE and D need at the cycle's edge at each of its corners. A negative hold means that the inputs may change before the edge.
 
@@ -71,7 +71,7 @@ The setup and hold above are the constraints of the controller's flow. Its timin
 | slow | ss_n40C_1v60 | 3.341 ns | -1.866 ns |
 | fast | ff_n40C_1v95 | 2.604 ns | -2.251 ns |
 
-The timing rows below come from the release run of 2026-12-25 on commit f358714 (signoff run --release in a clean clone, after its CI run). Min, Typical and Max are the least value, the value at tt and the greatest value over the corners that the row judges, each with its corner. A supply or temperature is named where the row sets its own.
+The timing rows below come from the release run of 2026-12-25 on commit f358714 (signoff run --release in a clean clone, after its CI run). Min, Typical and Max are the least value, the value at tt and the greatest value over the corners that the row judges, each with its corner. A supply or temperature is named where the row sets its own. Read access was taken with each Q loaded by a kit flip-flop's D input and 5 fF, and with the controller's kit cells from the PDK's SPICE netlists, which lack junction areas and layout capacitance, so the figures are optimistic: the drawn controller gives a longer access.
 
 | Row | Limit | Unit | Min | Typical | Max | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The timing rows below come from the release run of 2026-12-25 on commit f358714 
 
 ![Read access and split against corner](access_split.png)
 
-*Read access and the least split at SAEN of the 16 columns at each corner, from the access bench of the maysram16 configuration in the release run of 2026-12-25 on commit f358714 (signoff run --release in a clean clone, after its CI run) (extracted column, schematic decoder). Filled points are judged by the read_access row. Open points are the same bench's read access at the other corners' own points, printed by the split row's runs and judged by no row.*
+*Read access and the least split at SAEN of the 16 columns at each corner, from the access bench of the maysram16 configuration in the release run of 2026-12-25 on commit f358714 (signoff run --release in a clean clone, after its CI run) (extracted column, schematic decoder). Filled points are judged by the read_access row. Open points are the same bench's read access at the other corners' own points, printed by the split row's runs and judged by no row. Read access was taken with each Q loaded by a kit flip-flop's D input and 5 fF, and with the controller's kit cells lacking junction areas and layout capacitance, so it is optimistic.*
 
 ## Electrical characteristics
 
@@ -97,7 +97,7 @@ Every row is judged at these corners unless it names fewer.
 | sf_hot | sf | 1.62 V | 85 C |
 | fs_cold | fs | 1.62 V | -40 C |
 
-In sf the NMOS is fast and the PMOS slow, and fs is the reverse. Netlist names the blocks that each run took from its layout extraction and those that it took from their schematics. The extraction is capacitance only, and the wire resistances are estimated in layout/wires.md. The controller's gate netlist, the PDK's standard cells and the testbenches' own drivers and loads are always SPICE netlists. Run names the bench and the signoff configuration (`signoff/NAME.toml`) that made the row. A status of "on the schematic" is signoff's word for a run in which some cell has no layout, be it the decoder or a kit buffer of the testbench. An empty Min or Max means that the row is judged at one point.
+In sf the NMOS is fast and the PMOS slow, and fs is the reverse. Netlist names the blocks that each run took from its layout extraction and those that it took from their schematics. The extraction is capacitance only, and the wire resistances are estimated in layout/wires.md. The controller's gate netlist, the PDK's standard cells and the testbenches' own drivers and loads are always SPICE netlists. The PDK's SPICE netlists of its standard cells carry no junction areas and no layout capacitance, so the controller's delay, read access and the VDDC power in these runs are lower than the drawn cells give. Run names the bench and the signoff configuration (`signoff/NAME.toml`) that made the row. A status of "on the schematic" is signoff's word for a run in which some cell has no layout, be it the decoder or a kit buffer of the testbench. An empty Min or Max means that the row is judged at one point.
 
 | Row | Limit | Unit | Min | Typical | Max | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ In sf the NMOS is fast and the PMOS slow, and fs is the reverse. Netlist names t
 | Macro supply power, controller logic excluded, alternating read and write at 50 MHz | at most 300 | uW |  | 229.33 |  | met on the schematic | extracted column, schematic decoder | power, maysram16 |
 | Wrong read data, or Q changing during a write cycle, in the power bench | at most 0 | bits |  | 0 |  | met on the schematic | extracted column, schematic decoder | power, maysram16 |
 
-The power row takes VDD alone, with reads and writes alternating at 50 MHz. The controller draws a further 207.62 uW from VDDC in the same run, which the row excludes.
+The power row takes VDD alone, with reads and writes alternating at 50 MHz. The controller draws a further 207.62 uW from VDDC in the same run, with its kit cells from the PDK's netlists, which have no junction areas or layout capacitance, so the drawn controller draws more. The row excludes it.
 
 The table splits the VDD power by function. It comes from `make power-breakdown` (`runs/power_breakdown.md`), which reruns the power bench's deck of another run with an ammeter on the VDD terminals of every group. That run's power row read 234.52 uW and its groups add up to 233.1 uW, against 229.33 uW in the row of the release run of 2026-12-25 on commit f358714 (signoff run --release in a clean clone, after its CI run), so the table does not describe this run's design exactly. Groups under 0.05 uW are left out.
 
