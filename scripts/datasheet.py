@@ -39,8 +39,6 @@ LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "flow_slack_slow"
 ACCESS_CAVEAT = ("Read access was taken with each Q loaded by a kit flip-flop's D input and 5 fF, and with the"
                  " controller's kit cells from the PDK's SPICE netlists, which lack junction areas and layout"
                  " capacitance, so the figures are optimistic: the drawn controller gives a longer access.")
-ACCESS_CAVEAT_SHORT = ("Read access was taken with each Q loaded by a kit flip-flop's D input and 5 fF, and with the"
-                       " controller's kit cells lacking junction areas and layout capacitance, so it is optimistic.")
 
 # Power breakdown that make power-breakdown writes
 BREAKDOWN = ROOT / "runs" / "power_breakdown.md"
@@ -491,7 +489,7 @@ def access_plot(rows, runs, corners, doc, run_name):
     return (f"Read access and the least split at SAEN of the 16 columns at each corner, from the access bench of"
             f" the {MAIN} configuration in {run_name} ({access.netlist}). Filled points are judged by the"
             f" read_access row. Open points are the same bench's read access at the other corners' own points,"
-            f" printed by the split row's runs and judged by no row. {ACCESS_CAVEAT_SHORT}")
+            f" printed by the split row's runs and judged by no row. {ACCESS_CAVEAT}")
 
 
 def offset_plot(rows, runs, doc, run_name):
@@ -693,8 +691,7 @@ def compose(readme, rows, corners, captions, pending, run_name, vddc, area, flow
         "",
         f"The timing rows below come from {run_name}. Min, Typical and Max are the least value, the value at"
         " tt and the greatest value over the corners that the row judges, each with its corner. A supply or"
-        " temperature is named where the row sets its own."
-        + (f" {ACCESS_CAVEAT}" if any(row.name.startswith("read_access") for row in timing_rows) else ""),
+        f" temperature is named where the row sets its own. {ACCESS_CAVEAT}",
         "",
     ]
     text += row_table(timing_rows)

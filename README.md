@@ -56,7 +56,7 @@ delay, read access and the VDDC power in these runs are lower than the drawn cel
 |---|---|---|---|---|---|---|---|---|
 | function: checkerboard errors over 256 bits | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | macro |
 | wordline_select: cycles with a wrong row | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | macro |
-| read_access: CLK4 edge to last Q, each Q loaded by a kit flip-flop's D input and 5 fF, ns, optimistic (see below) | at most 5.0 (stretch 3.5) | (1.767) | 2.839 at -40 C, 2.681 at 85 C | (1.329) | (2.163) | (2.173) | column extracted | access |
+| read_access: CLK4 edge to last Q, ns, optimistic (see below) | at most 5.0 (stretch 3.5) | (1.767) | 2.839 at -40 C, 2.681 at 85 C | (1.329) | (2.163) | (2.173) | column extracted | access |
 | split: least of 16 columns at SAEN, mV | at least 100 | 1211.0 | 1375.0 | 1234.0 | 1238.3 | 1066.8 | column extracted | access |
 | precharge_release: PRE_B 90% to row 10%, ns | at least 0 | 0.175 | 0.275 | 0.120 | 0.211 | 0.233 | column extracted | access |
 | input_setup: wrong read bits, inputs arriving 3.4 ns before the edge | 0 | 0 | 0 | 0 | 0 | 0 | column extracted | access |

@@ -83,7 +83,7 @@ The timing rows below come from the release run of 2026-12-25 on commit f358714 
 
 ![Read access and split against corner](access_split.png)
 
-*Read access and the least split at SAEN of the 16 columns at each corner, from the access bench of the maysram16 configuration in the release run of 2026-12-25 on commit f358714 (signoff run --release in a clean clone, after its CI run) (extracted column, schematic decoder). Filled points are judged by the read_access row. Open points are the same bench's read access at the other corners' own points, printed by the split row's runs and judged by no row. Read access was taken with each Q loaded by a kit flip-flop's D input and 5 fF, and with the controller's kit cells lacking junction areas and layout capacitance, so it is optimistic.*
+*Read access and the least split at SAEN of the 16 columns at each corner, from the access bench of the maysram16 configuration in the release run of 2026-12-25 on commit f358714 (signoff run --release in a clean clone, after its CI run) (extracted column, schematic decoder). Filled points are judged by the read_access row. Open points are the same bench's read access at the other corners' own points, printed by the split row's runs and judged by no row. Read access was taken with each Q loaded by a kit flip-flop's D input and 5 fF, and with the controller's kit cells from the PDK's SPICE netlists, which lack junction areas and layout capacitance, so the figures are optimistic: the drawn controller gives a longer access.*
 
 ## Electrical characteristics
 
