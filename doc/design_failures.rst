@@ -4,6 +4,20 @@ Design failures
 Each entry is a failure met while the macro was brought up, with its cause
 and the fix that is now in the sources. Figures come from the schematic.
 
+Open p tap edges at the ends of the array (layout)
+--------------------------------------------------
+
+The p tap on each bitcell supply line had its psdm flush with the tap, which
+is right only where pull-down sources butt the tap on both sides. At the
+array's two ends (row 0 and the dummy row) and in the bitcell drawn alone,
+one tap edge faces no diffusion, and there psd.5a asks for 0.125 um of psdm.
+signoff's DRC passed the layout: Magic reported nothing, and the kit's
+KLayout deck has no psdm enclosure rule. Row 0 and the bitcell drawn alone now
+end the tap 0.08 um past its licons with psdm 0.125 um beyond, inside the
+cell's outline; the dummy row draws psdm 0.125 um past the tap on its own
+side. ``tests/psd_enclosure.drc`` holds the drawn blocks to the rule in
+``make test``, and a planted flush implant shows that it reports those edges.
+
 Read decided before WE was latched (access bench, ss_cold)
 -----------------------------------------------------------
 

@@ -58,7 +58,8 @@ def draw_dummy_cell(name, ports=True):
     half.square("licon", 0.54, 0.5, 0.17)
     bc.draw_pass_gate(half)
 
-    bc.draw_supply_line(half, bc.ROW_PITCH - 0.165)
+    # no pull-down butts the p tap from the dummy's side
+    bc.draw_supply_line(half, bc.ROW_PITCH - 0.165, near_butted=False)
 
     # Left device tied to VSS up at the supply li, right device to the VDD li
     half.rect("li", 0.455, -0.165, 0.625, bc.ROW_PITCH - 0.165, mirror=False)
@@ -70,12 +71,13 @@ def draw_dummy_cell(name, ports=True):
     return cell
 
 
-def draw_array_cell(name, bitcell, dummy):
+def draw_array_cell(name, bitcell, end_bitcell, dummy):
+    """Row 0's supply line ends the array, so row 0 is the bitcell with a closed p tap."""
     print(f"{name}: placing {ROWS} rows and the dummy row")
     cell = gdstk.Cell(name)
     for row in range(ROWS + 1):
         origin, mirrored = row_origin(row)
-        child = dummy if row == ROWS else bitcell
+        child = dummy if row == ROWS else end_bitcell if row == 0 else bitcell
         cell.add(gdstk.Reference(child, (0, origin), x_reflection=mirrored))
 
     # Rails and bitlines through the bottom keep-out
@@ -105,9 +107,10 @@ def draw(library):
     Labels in the copies would name every row's WL alike in the flattened netlist.
     """
     bitcell = bc.draw_cell("array_bitcell", ports=False)
+    end_bitcell = bc.draw_cell("array_bitcell_end", ports=False, far_butted=False)
     dummy = draw_dummy_cell("array_dummyrow", ports=False)
-    cell = draw_array_cell("array", bitcell, dummy)
-    library.add(bitcell, dummy, cell)
+    cell = draw_array_cell("array", bitcell, end_bitcell, dummy)
+    library.add(bitcell, end_bitcell, dummy, cell)
     return cell
 
 

@@ -6,7 +6,7 @@ import os
 import gdstk
 
 from . import floorplan as fp
-from .tech import label, rect, square, via_stack
+from .tech import IMPLANT_ENCLOSE, label, rect, square, via_stack
 
 # Rows are stacked with alternate ones mirrored top to bottom. Each cell has a
 # bitline line (BL contacts) and a supply line (VSS contacts and taps, VDD stack),
@@ -96,15 +96,25 @@ def draw_vss_strap(cell, y):
          fp.PITCH - fp.SIDE_KEEPOUT, y + VSS_STRAP_HALF)
 
 
-def draw_supply_line(half, vss_li_bottom):
-    """Shared supply line: butted p tap, VSS li and strap, n tap, VDD li and stack."""
+def draw_supply_line(half, vss_li_bottom, near_butted=True, far_butted=True):
+    """Shared supply line: butted p tap, VSS li and strap, n tap, VDD li and stack.
+
+    The p tap's near edge butts this row's pull-down source and its far edge the
+    mirrored row's. An edge that no diffusion butts (near_butted or far_butted
+    False, at the ends of the array and in a cell drawn alone) gets psdm
+    IMPLANT_ENCLOSE past it.
+    """
     cell = half.cell
     top = ROW_PITCH
 
     # P tap butted to the pull-down source: 0.3 from the gate, and 0.4 tall
-    # because the mirrored row butts it from the other side too
-    half.rect("tap", NMOS_X0, 1.215, NMOS_X1, top + 0.2)
-    half.rect("psdm", 0.205, 1.215, 1.295, top + 0.2)
+    # because the mirrored row butts it from the other side too. With no row
+    # there it stops 0.08 past the licons (0.165 on their sides), so that its
+    # psdm stays 0.02 inside the cell's outline.
+    tap_y0, tap_y1 = 1.215, (top + 0.2 if far_butted else top + 0.165)
+    half.rect("tap", NMOS_X0, tap_y0, NMOS_X1, tap_y1)
+    half.rect("psdm", 0.205, tap_y0 if near_butted else tap_y0 - IMPLANT_ENCLOSE,
+              1.295, tap_y1 if far_butted else tap_y1 + IMPLANT_ENCLOSE)
     for x in (0.58, 0.92):
         half.square("licon", x, top, 0.17)
 
@@ -123,7 +133,8 @@ def draw_supply_line(half, vss_li_bottom):
     via_stack(cell, fp.VDD_X, BITLINE_Y, "li", "met3")
 
 
-def draw_cell(name, ports=True):
+def draw_cell(name, ports=True, far_butted=True):
+    """A bitcell; far_butted False for one with no mirrored row past its supply line."""
     print(f"{name}: drawing bitcell")
     cell = gdstk.Cell(name)
     half = Half(cell, BITLINE_Y)
@@ -172,7 +183,7 @@ def draw_cell(name, ports=True):
     half.rect("li", 0.455, 0.495, 1.985, 0.665)
     half.rect("li", 1.735, 0.28, 1.985, 0.665)
 
-    draw_supply_line(half, 0.89)
+    draw_supply_line(half, 0.89, far_butted=far_butted)
 
     # Q over to the right-hand gate contact on metal 1
     half.square("mcon", 1.9, 0.58, 0.17, mirror=False)
@@ -208,7 +219,8 @@ def label_row(cell, row_line):
 
 
 def draw(library):
-    cell = draw_cell("bitcell")
+    """The bitcell drawn alone, with no mirrored row to butt its p tap."""
+    cell = draw_cell("bitcell", far_butted=False)
     library.add(cell)
     return cell
 

@@ -178,7 +178,12 @@ gave 1.5 uW of its estimated 5.
 The bitcell, the senseamp and the column are drawn by one gdstk script (`layout/`, `make gds`)
 and judged by `make column`: DRC with Magic and the kit's KLayout deck, netgen LVS and a
 capacitance-only extraction, all run by `signoff run` on `signoff/bitcell.toml`,
-`signoff/senseamp.toml` and `signoff/column.toml`. The column is stacked from its bottom
+`signoff/senseamp.toml` and `signoff/column.toml`. The kit's KLayout deck has no rule for
+the enclosure of diffusion and tap by psdm (psd.5a, 0.125 um except at a butting edge), so
+`tests/psd_enclosure.drc` holds the three drawn blocks to it in `make test`. The p tap of a
+bitcell's supply line is butted on both sides by pull-down sources, the mirrored row's on
+the far side; row 0 of the array, the dummy row and the bitcell drawn alone each have one
+side with no diffusion, and there psdm reaches 0.125 um past the tap. The column is stacked from its bottom
 edge: the readout (SAEN chain, isolation gate, tail delay, output latch and Q buffer, 15.86 um),
 the senseamp with the isolation pair and the PRE_B row line (9.45 um), the writer with the
 bitline precharge and equaliser, the write driver and the pass gates (7.8 um), and the array of
