@@ -452,4 +452,4 @@ folder and fails if a simulation comes before any of these steps.
 | `signoff/` | the sign-off configurations (the macro, and the bitcell, senseamp and column alone), the locked limits and the open items |
 | `runs/` | recorded runs: the inverse pattern, the access and macro benches' time steps, the crossings and their configurations |
 | `doc/` | datasheet, design review, design failures, plots |
-| `tests/` | pytest cases; `tests/cases/` holds inputs the project wrote itself, `tests/faults/` the planted faults |
+| `tests/` | pytest cases and the KLayout deck of psd.5a (`psd_enclosure.drc`); `tests/cases/` holds inputs the project wrote itself and the planted case of that deck, `tests/faults/` the planted faults that signoff runs |
