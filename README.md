@@ -355,7 +355,13 @@ The `.ci/run` of 2026-12-25 (commit f358714) on 8 cores and 24 GB took 30.4 minu
 `.ci/run` with nothing else running. That is under the project's aim of about 200
 CPU-minutes and at its aim of 30 minutes. The run of 014a127, whose circuits and benches are
 the same and which gave the same figure in every row, took 33.9 minutes and 185.5
-CPU-minutes (183.2 user, 2.4 system); the cause of the difference was not measured. The clean-clone `.ci/run` of 2026-12-26 on commit 1e4705a, on 8 cores and 24 GB, failed after 56.5 minutes and 296.0 CPU-minutes (292.5 user, 3.5 system): its checkerboard run at fs_cold had not finished when the macro bench's time-out of 40 minutes ended it, and its other checkerboard runs took 24 to 27 minutes, six at once. `signoff sim signoff/maysram16.toml macro --corner fs_cold` then took 36.8 minutes on 1e4705a and 39.5 minutes on 385ca72, the two at once. With a time-out of 60 minutes the clean-clone `.ci/run` of 0d507c7 passed in 68.5 minutes and 362.6 CPU-minutes (359.2 user, 3.4 system); its checkerboard runs took 30 to 34 minutes, and 49.7 at fs_cold, six at once. The macro bench's time-out is now 90 minutes. The runs of 0c88a17 and a73bdf5, with the latch
+CPU-minutes (183.2 user, 2.4 system); the cause of the difference was not measured.
+The clean-clone `.ci/run` of 2026-12-26 on commit c56f1a8, on the same 8 cores and 24 GB,
+passed in 64.2 minutes and 335.8 CPU-minutes (332.3 user, 3.4 system). Its checkerboard
+runs took 26.3 to 28.6 minutes, and 44.4 at fs_cold, six at once, so the macro bench's
+time-out is 90 minutes; a run of that day with 40 minutes was ended by it at fs_cold. The
+whole-macro decks are those of f358714 but for extracted wiring under 0.01% apart, and why
+they ran slower that day was not measured. The runs of 0c88a17 and a73bdf5, with the latch
 controller, took 38.7 and 40.7 minutes and 208.9 and 226.6 CPU-minutes. The access bench now
 starts at its first read, 10 ns after the start of the deck, with every word set by `.ic`,
 and stops at 45 ns instead of 71 ns. The whole-macro runs dominate, and the twelve of them run
@@ -363,8 +369,8 @@ six at a time in three waves. The model bench takes about half a minute a corner
 bench about 2 CPU-minutes, the logic bench a few seconds, and the model fault reruns the model
 at all five corners. One of the seven access runs repeats another, because signoff runs the
 ss_cold corner for the split row and the same point (1.62 V, -40 C) again for read_access. At
-164 to 186 CPU-minutes a 2-core machine would need about 85 to 95 minutes for `make test`,
-inside CI's 120-minute limit; no run was made on 2 cores.
+the 335.8 CPU-minutes of the run of c56f1a8 a 2-core machine would need well over two hours
+for `make test`, past CI's 120-minute limit; no run was made on 2 cores.
 
 ## Interface
 
